@@ -1,0 +1,53 @@
+.subckt ring VDD VSS ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap3
+
+* STAGES
+* The loop crosses once, at the input of stage 0.
+xstage0 VDD VSS ntail ptail en_b VSS kick n5 p5 p0 n0 dcvsl
+xstage1 VDD VSS ntail ptail en_b VSS VSS p0 n0 p1 n1 dcvsl
+xstage2 VDD VSS ntail ptail en_b VSS VSS p1 n1 p2 n2 dcvsl
+xstage3 VDD VSS ntail ptail en_b VSS VSS p2 n2 p3 n3 dcvsl
+xstage4 VDD VSS ntail ptail en_b VSS VSS p3 n3 p4 n4 dcvsl
+xstage5 VDD VSS ntail ptail en_b VSS VSS p4 n4 p5 n5 dcvsl
+
+* TAP BUFFERS
+xbuffer_p0 VDD VSS p0 ring_clk tapbuf
+xbuffer_p1 VDD VSS p1 spare_p1 tapbuf
+xbuffer_p2 VDD VSS p2 spare_p2 tapbuf
+xbuffer_p3 VDD VSS p3 tap3 tapbuf
+xbuffer_p4 VDD VSS p4 spare_p4 tapbuf
+xbuffer_p5 VDD VSS p5 spare_p5 tapbuf
+xbuffer_n0 VDD VSS n0 spare_n0 tapbuf
+xbuffer_n1 VDD VSS n1 spare_n1 tapbuf
+xbuffer_n2 VDD VSS n2 spare_n2 tapbuf
+xbuffer_n3 VDD VSS n3 spare_n3 tapbuf
+xbuffer_n4 VDD VSS n4 spare_n4 tapbuf
+xbuffer_n5 VDD VSS n5 spare_n5 tapbuf
+
+* Spare buffer outputs carry what ring_clk and tap3 see outside: one logic input and its wire.
+cspare_p1 spare_p1 VSS 4f
+cspare_p2 spare_p2 VSS 4f
+cspare_p4 spare_p4 VSS 4f
+cspare_p5 spare_p5 VSS 4f
+cspare_n0 spare_n0 VSS 4f
+cspare_n1 spare_n1 VSS 4f
+cspare_n2 spare_n2 VSS 4f
+cspare_n3 spare_n3 VSS 4f
+cspare_n4 spare_n4 VSS 4f
+cspare_n5 spare_n5 VSS 4f
+
+* ESTIMATED WIRE LOADS
+* Folded placement, so every link and the crossover is one stage pitch (about 20 um of metal 2)
+* plus the equal run to its shifter (about 5 um).
+cwire_p0 p0 VSS 4f
+cwire_p1 p1 VSS 4f
+cwire_p2 p2 VSS 4f
+cwire_p3 p3 VSS 4f
+cwire_p4 p4 VSS 4f
+cwire_p5 p5 VSS 4f
+cwire_n0 n0 VSS 4f
+cwire_n1 n1 VSS 4f
+cwire_n2 n2 VSS 4f
+cwire_n3 n3 VSS 4f
+cwire_n4 n4 VSS 4f
+cwire_n5 n5 VSS 4f
+.ends
