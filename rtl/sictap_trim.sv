@@ -25,8 +25,10 @@ module sictap_trim (
     logic clk;
 
     sky130_fd_sc_hd__lpflow_inputiso0p_1 clk_iso (
-        .X(clk), .A(clk_ref), .SLEEP(~en),
-        .VPWR(1'b1), .VGND(1'b0), .VPB(1'b1), .VNB(1'b0)
+`ifdef USE_POWER_PINS
+        .VPWR(1'b1), .VGND(1'b0), .VPB(1'b1), .VNB(1'b0),
+`endif
+        .X(clk), .A(clk_ref), .SLEEP(~en)
     );
 
     // ---- RING DOMAIN: DIVIDE BY 16, GRAY COUNT ----

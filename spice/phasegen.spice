@@ -1,0 +1,28 @@
+.subckt phasegen VDD VDDH VSS ntail ptail en_b kick P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 Pb5 ring_clk tap3
+
+xring VDD VSS ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap3 ring
+
+* SHIFTERS
+* Shifter k sits beside stage k, so Pk is in phase with pk and Pbk with nk.
+xshift0 VDD VDDH VSS p0 n0 P0 Pb0 lvlshift
+xshift1 VDD VDDH VSS p1 n1 P1 Pb1 lvlshift
+xshift2 VDD VDDH VSS p2 n2 P2 Pb2 lvlshift
+xshift3 VDD VDDH VSS p3 n3 P3 Pb3 lvlshift
+xshift4 VDD VDDH VSS p4 n4 P4 Pb4 lvlshift
+xshift5 VDD VDDH VSS p5 n5 P5 Pb5 lvlshift
+
+* ESTIMATED WIRE LOADS
+* Each shifter output runs about 20 um of metal 2 to its combiner input.
+cwire_P0 P0 VSS 3f
+cwire_P1 P1 VSS 3f
+cwire_P2 P2 VSS 3f
+cwire_P3 P3 VSS 3f
+cwire_P4 P4 VSS 3f
+cwire_P5 P5 VSS 3f
+cwire_Pb0 Pb0 VSS 3f
+cwire_Pb1 Pb1 VSS 3f
+cwire_Pb2 Pb2 VSS 3f
+cwire_Pb3 Pb3 VSS 3f
+cwire_Pb4 Pb4 VSS 3f
+cwire_Pb5 Pb5 VSS 3f
+.ends
