@@ -1,21 +1,18 @@
 * ring frequency against tail current
 
-.param itail=40u
+.param itail=260u
 .param pshare=0.5
-.param pullres=1e12
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * BENCH TAIL BIAS
-* itail feeds one diode matched to a stage tail. With pullres small, ptail is held at VSS and the
-* headers act as plain switches (loads unstarved).
+* itail feeds one diode matched to a stage tail, and pshare*itail one diode matched to a stage header.
 iref vdd ntail {itail}
-xdiode_n ntail ntail vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xdiode_n ntail ntail vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
 iptail ptail vss {itail*pshare}
-xdiode_p ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-rpull ptail vss {pullres}
+xdiode_p ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 mult=1 m=1
 cntail ntail vss 1p
 cptail ptail vdd 1p
 
@@ -34,9 +31,9 @@ xkick kick_b kick vdd vss benchinv
 xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap3 ring
 cclk ring_clk vss 4f
 ctap3 tap3 vss 4f
-* Each tap drives one level shifter input, here its 3.3 V input device alone.
+* Each tap drives one level shifter input, a 1.8 V device of about 2 fF.
 .subckt shifterload in vss
-xgate vss in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xgate vss in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 xload_p0 p0 vss shifterload
 xload_p1 p1 vss shifterload
@@ -55,39 +52,51 @@ xload_n5 n5 vss shifterload
 
 .control
 set num_threads=1
-save p0
-let currents = vector(6)
-let currents[0] = 10u
-let currents[1] = 20u
-let currents[2] = 40u
-let currents[3] = 80u
-let currents[4] = 160u
-let currents[5] = 320u
-let periods = vector(6)
-let mode = 0
-while mode < 2
-  if mode = 0
-    alterparam pullres=1
-  else
-    alterparam pullres=1e12
+save p0 vdd
+
+* CURRENT SWEEP
+* 260 and 520 uA are the ends of the code range at the base current.
+let currents = vector(4)
+let currents[0] = 260u
+let currents[1] = 340u
+let currents[2] = 440u
+let currents[3] = 520u
+let freq = vector(4)*0
+let k = 0
+while k < 4
+  let value = currents[k]
+  alterparam itail=$&value
+  reset
+  tran 5p 40n
+  let half = v(vdd)[0]/2
+  let first = 0
+  let last = 0
+  meas tran first when v(p0)=half rise=1 td=15n
+  meas tran last when v(p0)=half rise=4 td=15n
+  if last > first
+    let freq[k] = 3e-6/(last - first)
   end
-  let k = 0
-  while k < 6
-    let value = currents[k]
-    alterparam itail=$&value
-    reset
-    tran 5p 60n
-    let half = v(p0)[0]/2
-    let half = 0.5*maximum(v(p0))
-    meas tran first when v(p0)=half rise=1 td=30n
-    meas tran last when v(p0)=half rise=4 td=30n
-    let periods[k] = (last - first)/3
-    let freq = 1e-6/periods[k]
-    echo "mode $&mode itail $&value f_mhz $&freq"
-    let k = k + 1
-  end
-  destroy all
-  let mode = mode + 1
+  let k = k + 1
+end
+
+* FIGURES
+* The fixed share is the constant part of the period in T = a + b/I, fitted at both ends.
+if min(freq) > 0
+  let f260 = freq[0]
+  let f340 = freq[1]
+  let f440 = freq[2]
+  let f520 = freq[3]
+  let period_low = 1/f260
+  let period_high = 1/f520
+  let slope = (period_low - period_high)/(1/260 - 1/520)
+  let share = 100*(period_low - slope/260)/period_low
+  echo "f_260ua_mhz = $&f260"
+  echo "f_340ua_mhz = $&f340"
+  echo "f_440ua_mhz = $&f440"
+  echo "f_520ua_mhz = $&f520"
+  echo "fixed_share_pct = $&share"
+else
+  echo "ring stopped at some tail current"
 end
 .endc
 .end

@@ -16,7 +16,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872
 .ends
 
 * ENABLE AND KICK
-ven en_drive 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+ven en_drive 0 pwl(0 0 1n 0 1.05n {vdd})
 xen en_drive en_b vdd vss benchinv
 vkick kick_drive 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0 1.7n 0 1.75n {vdd})
 xkick kick_drive kick vdd vss benchinv

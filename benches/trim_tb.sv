@@ -7,7 +7,7 @@ module trim_tb;
     localparam int  STDIN       = 32'h8000_0000;
 
     logic       clk_ref  = 1'b0;
-    logic       rst_n    = 1'b0;
+    logic       rst_n    = 1'b1;
     logic       start    = 1'b0;
     logic       en       = 1'b1;
     logic       ring_clk = 1'b0;
@@ -52,6 +52,7 @@ module trim_tb;
 
     // ---- SEQUENCE ----
     initial begin
+        #1 rst_n = 1'b0;
         #200 rst_n = 1'b1;
         #300 start = 1'b1;
         fork

@@ -11,7 +11,7 @@ proc core::start {bench} {
     global env root
     variable settings
     foreach script {wave session search} {
-        source [file join $root scripts $script.tcl]
+        uplevel #0 [list source [file join $root scripts $script.tcl]]
     }
     foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDH PDK_ROOT} {
         if {![info exists env($name)]} {
@@ -44,13 +44,14 @@ proc core::get {key} {
 }
 
 # Runs one transient with the given parameters and returns the saved vectors.
-proc core::run {parameters tstop vectors} {
+# The 10 ps step limit keeps every gate edge resolved to a few ps.
+proc core::run {parameters tstop vectors {step 10p}} {
     set spice [get spice]
     set commands {}
     foreach {name value} $parameters {
         lappend commands "alterparam $name=$value"
     }
-    lappend commands reset "save [join $vectors { }]" "tran 5p $tstop 0 10p"
+    lappend commands reset "save [join $vectors { }]" "tran $step $tstop 0 $step"
     session::run $spice [join $commands \n]
     set path [file join [get dir] run.dat]
     session::write $spice $path [join $vectors { }]
@@ -59,10 +60,12 @@ proc core::run {parameters tstop vectors} {
     return $data
 }
 
-# Ring frequency at code with busy high: en_h stays low and the ring runs.
+# Ring frequency at code with busy high: en_h stays low and the ring runs. The
+# search needs it to well under one count in 256, so four periods on a 40 ps step
+# limit serve, which keeps each visited code short.
 proc core::ring_frequency {code} {
-    set data [run [list code $code busy_level [get vdd] rise0 2n] 60n {v(ring_clk)}]
-    if {[catch {wave::frequency [dict get $data time] [dict get $data v(ring_clk)] [expr {[get vdd] / 2.0}]} f]} {
+    set data [run [list code $code busy_level [get vdd] rise0 2n] 45n {v(ring_clk)} 40p]
+    if {[catch {wave::frequency [dict get $data time] [dict get $data v(ring_clk)] [expr {[get vdd] / 2.0}] 4} f]} {
         puts stderr "code $code: $f"
         return 0.0
     }

@@ -1,15 +1,16 @@
 .subckt phasegen VDD VDDH VSS ntail ptail en_b kick P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 Pb5 ring_clk tap3
 
-xring VDD VSS ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap3 ring
+* SPICE names are case-blind, so the 1.8 V taps are tap_p/tap_n to keep them apart from P and Pb.
+xring VDD VSS ntail ptail en_b kick tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 ring_clk tap3 ring
 
 * SHIFTERS
 * Shifter k sits beside stage k, so Pk is in phase with pk and Pbk with nk.
-xshift0 VDD VDDH VSS p0 n0 P0 Pb0 lvlshift
-xshift1 VDD VDDH VSS p1 n1 P1 Pb1 lvlshift
-xshift2 VDD VDDH VSS p2 n2 P2 Pb2 lvlshift
-xshift3 VDD VDDH VSS p3 n3 P3 Pb3 lvlshift
-xshift4 VDD VDDH VSS p4 n4 P4 Pb4 lvlshift
-xshift5 VDD VDDH VSS p5 n5 P5 Pb5 lvlshift
+xshift0 VDD VDDH VSS tap_p0 tap_n0 P0 Pb0 lvlshift
+xshift1 VDD VDDH VSS tap_p1 tap_n1 P1 Pb1 lvlshift
+xshift2 VDD VDDH VSS tap_p2 tap_n2 P2 Pb2 lvlshift
+xshift3 VDD VDDH VSS tap_p3 tap_n3 P3 Pb3 lvlshift
+xshift4 VDD VDDH VSS tap_p4 tap_n4 P4 Pb4 lvlshift
+xshift5 VDD VDDH VSS tap_p5 tap_n5 P5 Pb5 lvlshift
 
 * ESTIMATED WIRE LOADS
 * Each shifter output runs about 20 um of metal 2 to its combiner input.

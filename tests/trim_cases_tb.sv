@@ -4,7 +4,7 @@
 module trim_cases_tb;
 
     logic       clk_ref  = 1'b0;
-    logic       rst_n    = 1'b0;
+    logic       rst_n    = 1'b1;
     logic       start    = 1'b0;
     logic       en       = 1'b1;
     logic       ring_clk = 1'b0;
@@ -71,6 +71,7 @@ module trim_cases_tb;
     logic [5:0] kept;
 
     initial begin
+        #1 rst_n = 1'b0;
         #200 rst_n = 1'b1;
         #200;
         check(code == 6'd32 && !busy && !done && !error, "reset gives code 32, idle");

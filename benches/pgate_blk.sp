@@ -1,0 +1,202 @@
+* pgate with the ring: wake, burst, busy, power-down and reset
+
+.param code=32
+.param twake1=10n tbusy=80n tready=100n tsleep=130n twake2=170n treset=230n
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
+vvss vss 0 0
+
+* STIMULI
+* Each control comes from an inverted PWL through a kit inverter, so it has a real edge and
+* source impedance.
+.subckt drive in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+ven en_pwl 0 pwl(0 {vdd} {twake1} {vdd} {twake1+50p} 0 {tsleep} 0 {tsleep+50p} {vdd} {twake2} {vdd} {twake2+50p} 0)
+xen en_pwl en vdd vss drive
+vbusy busy_pwl 0 pwl(0 {vdd} {tbusy} {vdd} {tbusy+50p} 0 {tready} 0 {tready+50p} {vdd})
+xbusy busy_pwl busy vdd vss drive
+vrst rst_pwl 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 {treset} 0 {treset+50p} {vdd} {treset+3n} {vdd} {treset+3.05n} 0)
+xrst rst_pwl rst_n vdd vss drive
+
+* TAIL BIAS
+vrange range_pwl 0 {vdd}
+xrange range_pwl range vdd vss drive
+vbit0 bit0_pwl 0 {vdd*(1-(floor(code/1)-2*floor(code/2)))}
+vbit1 bit1_pwl 0 {vdd*(1-(floor(code/2)-2*floor(code/4)))}
+vbit2 bit2_pwl 0 {vdd*(1-(floor(code/4)-2*floor(code/8)))}
+vbit3 bit3_pwl 0 {vdd*(1-(floor(code/8)-2*floor(code/16)))}
+vbit4 bit4_pwl 0 {vdd*(1-(floor(code/16)-2*floor(code/32)))}
+vbit5 bit5_pwl 0 {vdd*(1-(floor(code/32)-2*floor(code/64)))}
+xbit0 bit0_pwl c0 vdd vss drive
+xbit1 bit1_pwl c1 vdd vss drive
+xbit2 bit2_pwl c2 vdd vss drive
+xbit3 bit3_pwl c3 vdd vss drive
+xbit4 bit4_pwl c4 vdd vss drive
+xbit5 bit5_pwl c5 vdd vss drive
+xbias vdd vss en_b range c0 c1 c2 c3 c4 c5 ntail ptail tailbias
+
+* RING AND LOADS
+xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap3 ring
+cclk ring_clk vss 4f
+.subckt shifterload in vss
+xgate vss in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+xload_p0 p0 vss shifterload
+xload_p1 p1 vss shifterload
+xload_p2 p2 vss shifterload
+xload_p3 p3 vss shifterload
+xload_p4 p4 vss shifterload
+xload_p5 p5 vss shifterload
+xload_n0 n0 vss shifterload
+xload_n1 n1 vss shifterload
+xload_n2 n2 vss shifterload
+xload_n3 n3 vss shifterload
+xload_n4 n4 vss shifterload
+xload_n5 n5 vss shifterload
+
+* POWER GATE
+* en_h drives the six combiners' enables, about 20 fF with wire.
+xpgate vdd vddh vss en busy rst_n tap3 en_b kick en_h pgate
+cenh en_h vss 20f
+
+* A second pgate with VDDH up and VDD absent
+vvdd_off vdd_off 0 0
+xunpowered vdd_off vddh vss vss vss vss vss en_b_off kick_off en_h_off pgate
+cenh_off en_h_off vss 20f
+
+.include spice/ring.spice
+.include spice/tailbias.spice
+
+.control
+set num_threads=1
+save vdd vddh en busy rst_n tap3 en_b kick en_h en_h_off i(vvddh)
+tran 5p 280n
+
+let half = v(vdd)[0]/2
+let halfh = v(vddh)[0]/2
+let twake1 = 10n
+let tbusy = 80n
+let tready = 100n
+let tsleep = 130n
+let twake2 = 170n
+let treset = 230n
+
+* TAP3 FALLING EDGES
+* Crossings are interpolated between samples. Every other entry of falls is 1 s, so the
+* window tests below ignore it.
+let n = length(time)
+let before = v(tap3)[0,n-2]
+let after = v(tap3)[1,n-1]
+let t0 = time[0,n-2]
+let t1 = time[1,n-1]
+let fall = (before ge half) and (after lt half)
+let tcross = t0 + (before - half)*(t1 - t0)/(before - after + (1 - fall))
+let falls = fall*tcross + (1 - fall)
+let counted = (falls gt 240n) and (falls lt 280n)
+let count = mean(counted)*length(counted)
+let span = vecmax(falls*counted) - vecmin(falls + (1 - counted))
+let ring_mhz = 1e-6*(count - 1)/span
+echo "ring frequency at the end, MHz $&ring_mhz"
+
+* WAKE
+let tenb = -1
+meas tran tenb when v(en_b)=half fall=1 td=$&twake1
+let enb_fall_ps = (tenb - twake1)*1e12
+let kick_up = -1
+let kick_down = -1
+meas tran kick_up when v(kick)=half rise=1 td=$&twake1
+meas tran kick_down when v(kick)=half fall=1 td=$&twake1
+let kick_ps = (kick_down - kick_up)*1e12
+let kick_peak = -1
+meas tran kick_peak max v(kick) from=$&twake1 to=$&tbusy
+let kick_again = 1
+meas tran kick_again when v(kick)=half rise=2 td=$&twake1
+let tenh = -1
+meas tran tenh when v(en_h)=halfh rise=1 td=$&twake1
+let wake_enh_ns = (tenh - twake1)*1e9
+let counted = (falls gt twake1) and (falls lt tenh)
+let wake_edges = mean(counted)*length(counted)
+let before = vecmax(falls*(falls lt tenh))
+let enh_rise_after_tap3_ps = (tenh - before)*1e12
+echo "enb_fall_ps = $&enb_fall_ps"
+echo "kick_ps = $&kick_ps"
+echo "wake_enh_ns = $&wake_enh_ns"
+echo "enh_rise_after_tap3_ps = $&enh_rise_after_tap3_ps"
+echo "tap3 falling edges from en to en_h $&wake_edges"
+let enb_ok = (tenb gt 0) and (enb_fall_ps lt 500)
+let kick_ok = (kick_up gt 0) and (kick_ps gt 250) and (kick_ps lt 800) and (kick_peak gt 0.9*v(vdd)[0]) and (kick_again gt tsleep)
+let wake_ok = (tenh gt 0) and (wake_edges eq 4) and (enh_rise_after_tap3_ps gt 0) and (enh_rise_after_tap3_ps lt 1000)
+echo "wake_enb_ok = $&enb_ok"
+echo "wake_kick_ok = $&kick_ok"
+echo "wake_enh_ok = $&wake_ok"
+let ihigh = -1
+meas tran ihigh avg i(vvddh) from=60n to=78n
+let ihigh_ua = -ihigh*1e6
+echo "VDDH current with en_h high, uA $&ihigh_ua"
+
+* BUSY
+let tbusy_down = -1
+let tbusy_up = -1
+meas tran tbusy_down when v(en_h)=halfh fall=1 td=$&tbusy
+meas tran tbusy_up when v(en_h)=halfh rise=1 td=$&tready
+let enb_busy = -1
+meas tran enb_busy max v(en_b) from=$&tbusy to=$&tsleep
+let counted = (falls gt tbusy) and (falls lt tbusy_down)
+let busy_edges = mean(counted)*length(counted)
+let busy_align = (tbusy_down - vecmax(falls*(falls lt tbusy_down)))*1e12
+let counted = (falls gt tready) and (falls lt tbusy_up)
+let ready_edges = mean(counted)*length(counted)
+let ready_align = (tbusy_up - vecmax(falls*(falls lt tbusy_up)))*1e12
+echo "enh_fall_after_tap3_ps = $&busy_align"
+let busy_ok = (tbusy_down gt 0) and (tbusy_down lt tready) and (busy_edges eq 1) and (busy_align lt 1000)
+let busy_ok = busy_ok and (tbusy_up gt 0) and (ready_edges eq 1) and (ready_align lt 1000) and (enb_busy lt half)
+echo "busy_ok = $&busy_ok"
+
+* POWER-DOWN
+let tsleep_enh = -1
+let tsleep_enb = -1
+meas tran tsleep_enh when v(en_h)=halfh fall=1 td=$&tsleep
+meas tran tsleep_enb when v(en_b)=half rise=1 td=$&tsleep
+let counted = (falls gt tsleep) and (falls lt tsleep_enh)
+let sleep_enh_edges = mean(counted)*length(counted)
+let counted = (falls gt tsleep) and (falls lt tsleep_enb)
+let sleep_enb_edges = mean(counted)*length(counted)
+let sleep_enb_delay = (tsleep_enb - vecmax(falls*(falls lt tsleep_enb)))*1e12
+let enh_off = -1
+meas tran enh_off max v(en_h) from=$&tsleep_enb to=$&twake2
+echo "power-down: edges to en_h $&sleep_enh_edges, to en_b $&sleep_enb_edges"
+echo "enb_rise_after_tap3_ps = $&sleep_enb_delay"
+let sleep_ok = (tsleep_enh gt 0) and (sleep_enh_edges eq 1) and (sleep_enb_edges eq 2) and (sleep_enb_delay lt 1000)
+let sleep_ok = sleep_ok and (enh_off lt 0.1*v(vddh)[0])
+echo "power_down_ok = $&sleep_ok"
+
+* RESET WHILE RUNNING
+let enh_before = -1
+let enh_reset = -1
+let enb_reset = -1
+meas tran enh_before find v(en_h) at=$&treset
+let tprobe = treset + 2.5n
+meas tran enh_reset find v(en_h) at=$&tprobe
+meas tran enb_reset find v(en_b) at=$&tprobe
+let trelease = treset + 3n
+let tagain = -1
+meas tran tagain when v(en_h)=halfh rise=1 td=$&trelease
+let counted = (falls gt trelease) and (falls lt tagain)
+let again_edges = mean(counted)*length(counted)
+echo "reset: en_h before $&enh_before during $&enh_reset, en_b during $&enb_reset, edges to release $&again_edges"
+let reset_ok = (enh_before gt 0.9*v(vddh)[0]) and (enh_reset lt 0.1*v(vddh)[0]) and (enb_reset gt 0.9*v(vdd)[0])
+let reset_ok = reset_ok and (tagain gt 0) and (again_edges eq 4)
+echo "reset_ok = $&reset_ok"
+
+* VDD ABSENT
+let enh_unpowered = -1
+meas tran enh_unpowered max v(en_h_off) from=0 to=280n
+echo "en_h with VDD absent, largest $&enh_unpowered"
+let unpowered_ok = enh_unpowered lt 0.1*v(vddh)[0]
+echo "unpowered_ok = $&unpowered_ok"
+.endc
+.end

@@ -1,0 +1,180 @@
+* pulsegen block bench: six shifters and pulsegen from twelve ring phases, six 100 fF gates
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvddh_shift vddh_shift 0 {vddh}
+vvddh_pulse vddh_pulse 0 {vddh}
+vvss vss 0 0
+
+* RING PHASES
+* Twelve PWL sources at 250 MHz, one T/12 apart, each through its own kit inverter. phase_pk rises at
+* 2 ns + k T/12, and phase_nk is its complement.
+.subckt phaseinv in out vdd vss
+* Wide, so its own mismatch stays well below the ring's phase error budget.
+xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+vsource_p0 source_p0 0 pwl(0 {vdd} 0.1n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd} 4.1n {vdd}) r=0.1n td=0.000000n
+vsource_n0 source_n0 0 pwl(0 0 0.1n 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 4.1n 0) r=0.1n td=0.000000n
+vsource_p1 source_p1 0 pwl(0 {vdd} 0.1n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd} 4.1n {vdd}) r=0.1n td=0.333333n
+vsource_n1 source_n1 0 pwl(0 0 0.1n 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 4.1n 0) r=0.1n td=0.333333n
+vsource_p2 source_p2 0 pwl(0 {vdd} 0.1n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd} 4.1n {vdd}) r=0.1n td=0.666667n
+vsource_n2 source_n2 0 pwl(0 0 0.1n 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 4.1n 0) r=0.1n td=0.666667n
+vsource_p3 source_p3 0 pwl(0 {vdd} 0.1n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd} 4.1n {vdd}) r=0.1n td=1.000000n
+vsource_n3 source_n3 0 pwl(0 0 0.1n 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 4.1n 0) r=0.1n td=1.000000n
+vsource_p4 source_p4 0 pwl(0 {vdd} 0.1n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd} 4.1n {vdd}) r=0.1n td=1.333333n
+vsource_n4 source_n4 0 pwl(0 0 0.1n 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 4.1n 0) r=0.1n td=1.333333n
+vsource_p5 source_p5 0 pwl(0 {vdd} 0.1n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd} 4.1n {vdd}) r=0.1n td=1.666667n
+vsource_n5 source_n5 0 pwl(0 0 0.1n 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 4.1n 0) r=0.1n td=1.666667n
+xphase_p0 source_p0 phase_p0 vdd vss phaseinv
+xphase_n0 source_n0 phase_n0 vdd vss phaseinv
+xphase_p1 source_p1 phase_p1 vdd vss phaseinv
+xphase_n1 source_n1 phase_n1 vdd vss phaseinv
+xphase_p2 source_p2 phase_p2 vdd vss phaseinv
+xphase_n2 source_n2 phase_n2 vdd vss phaseinv
+xphase_p3 source_p3 phase_p3 vdd vss phaseinv
+xphase_n3 source_n3 phase_n3 vdd vss phaseinv
+xphase_p4 source_p4 phase_p4 vdd vss phaseinv
+xphase_n4 source_n4 phase_n4 vdd vss phaseinv
+xphase_p5 source_p5 phase_p5 vdd vss phaseinv
+xphase_n5 source_n5 phase_n5 vdd vss phaseinv
+cwire_phase_p0 phase_p0 vss 4f
+cwire_phase_n0 phase_n0 vss 4f
+cwire_phase_p1 phase_p1 vss 4f
+cwire_phase_n1 phase_n1 vss 4f
+cwire_phase_p2 phase_p2 vss 4f
+cwire_phase_n2 phase_n2 vss 4f
+cwire_phase_p3 phase_p3 vss 4f
+cwire_phase_n3 phase_n3 vss 4f
+cwire_phase_p4 phase_p4 vss 4f
+cwire_phase_n4 phase_n4 vss 4f
+cwire_phase_p5 phase_p5 vss 4f
+cwire_phase_n5 phase_n5 vss 4f
+
+* GATE ENABLE
+* High for the pulse measurements, low from 28 ns for the gating check.
+.subckt enableinv in out vddh vss
+xn out in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xp out in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+vsource_en source_en 0 pwl(0 0 28n 0 28.1n {vddh})
+xenable source_en en_h vddh_pulse vss enableinv
+
+* SHIFTERS
+xshift0 vdd vddh_shift vss phase_p0 phase_n0 P0 Pb0 lvlshift
+xshift1 vdd vddh_shift vss phase_p1 phase_n1 P1 Pb1 lvlshift
+xshift2 vdd vddh_shift vss phase_p2 phase_n2 P2 Pb2 lvlshift
+xshift3 vdd vddh_shift vss phase_p3 phase_n3 P3 Pb3 lvlshift
+xshift4 vdd vddh_shift vss phase_p4 phase_n4 P4 Pb4 lvlshift
+xshift5 vdd vddh_shift vss phase_p5 phase_n5 P5 Pb5 lvlshift
+
+* PULSEGEN AND GATE LOADS
+.include spice/pulsegen.spice
+xpulsegen vddh_pulse vss en_h P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 Pb5 cg1 cg2 cg3 cg4 cg5 dg pulsegen
+cgate_cg1 cg1 vss 100f
+cgate_cg2 cg2 vss 100f
+cgate_cg3 cg3 vss 100f
+cgate_cg4 cg4 vss 100f
+cgate_cg5 cg5 vss 100f
+cgate_dg dg vss 100f
+
+.control
+set num_threads=1
+save vddh_pulse cg1 cg2 cg3 cg4 cg5 dg vvddh_shift#branch vvddh_pulse#branch
+tran 2p 40n
+
+let half_high = v(vddh_pulse)[0]/2
+let failures = 0
+
+* EDGES OF ONE PERIOD
+* The period starts at the first CG1 rise after 16 ns. DG falls next to CG1 rising, so its
+* fall is searched from 1 ns earlier.
+let rise1 = -1
+meas tran rise1 when v(cg1)=half_high rise=1 from=16n
+let start = rise1 - 1e-10
+let start_dg = rise1 - 1e-9
+foreach k 1 2 3 4 5
+  let rise$k = -1
+  let fall$k = -1
+  meas tran rise$k when v(cg$k)=half_high rise=1 from=start
+  let after = rise$k
+  meas tran fall$k when v(cg$k)=half_high fall=1 from=after
+  if rise$k < 0 | fall$k < 0
+    let failures = failures + 1
+    echo "cg$k edges not found"
+  end
+end
+let fall_dg = -1
+let rise_dg = -1
+meas tran fall_dg when v(dg)=half_high fall=1 from=start_dg
+let after = fall_dg
+meas tran rise_dg when v(dg)=half_high rise=1 from=after
+if fall_dg < 0 | rise_dg < 0
+  let failures = failures + 1
+  echo "dg edges not found"
+end
+
+* WIDTHS
+let width1_ps = (fall1 - rise1)*1e12
+let width2_ps = (fall2 - rise2)*1e12
+let width3_ps = (fall3 - rise3)*1e12
+let width4_ps = (fall4 - rise4)*1e12
+let width5_ps = (fall5 - rise5)*1e12
+
+* SKEW AND OVERLAP OF EACH PAIR
+let s_cg1_cg2_ps = (fall1 - rise2)*1e12
+let s_cg2_cg3_ps = (fall2 - rise3)*1e12
+let s_cg3_cg4_ps = (fall3 - rise4)*1e12
+let s_cg4_cg5_ps = (fall4 - rise5)*1e12
+let s_cg5_dg_ps = (fall5 - rise_dg)*1e12
+let s_dg_cg1_ps = (fall_dg - rise1)*1e12
+let overlap_cg1_cg2_ps = max(s_cg1_cg2_ps, 0)
+let overlap_cg2_cg3_ps = max(s_cg2_cg3_ps, 0)
+let overlap_cg3_cg4_ps = max(s_cg3_cg4_ps, 0)
+let overlap_cg4_cg5_ps = max(s_cg4_cg5_ps, 0)
+let overlap_cg5_dg_ps = max(s_cg5_dg_ps, 0)
+let overlap_dg_cg1_ps = max(s_dg_cg1_ps, 0)
+
+* SWING
+* Lowest high level and highest low level over the six outputs, in percent of VDDH.
+let high_pct = 200
+let low_pct = -100
+foreach node cg1 cg2 cg3 cg4 cg5 dg
+  meas tran top_$node max v($node) from=12n to=26n
+  meas tran bottom_$node min v($node) from=12n to=26n
+  let high_pct = min(high_pct, 100*top_$node/v(vddh_pulse)[0])
+  let low_pct = max(low_pct, 100*bottom_$node/v(vddh_pulse)[0])
+end
+
+* POWER FROM VDDH
+* Four whole periods with en_h high.
+meas tran current_shift avg vvddh_shift#branch from=10n to=26n
+meas tran current_pulse avg vvddh_pulse#branch from=10n to=26n
+let power_shift_mw = -1e3*current_shift*v(vddh_pulse)[0]
+let power_pulse_mw = -1e3*current_pulse*v(vddh_pulse)[0]
+let power_vddh_mw = power_shift_mw + power_pulse_mw
+
+* GATING
+* en_h falls at 28 ns while the phases keep running.
+meas tran gated_cg1 max v(cg1) from=31n to=40n
+meas tran gated_cg2 max v(cg2) from=31n to=40n
+meas tran gated_cg3 max v(cg3) from=31n to=40n
+meas tran gated_cg4 max v(cg4) from=31n to=40n
+meas tran gated_cg5 max v(cg5) from=31n to=40n
+meas tran gated_dg min v(dg) from=31n to=40n
+let gated_cg = max(max(max(gated_cg1, gated_cg2), max(gated_cg3, gated_cg4)), gated_cg5)
+let gated_ok = 0
+if gated_cg < 0.1*v(vddh_pulse)[0] & gated_dg > 0.9*v(vddh_pulse)[0]
+  let gated_ok = 1
+end
+
+if failures = 0
+  print width1_ps width2_ps width3_ps width4_ps width5_ps
+  print overlap_cg1_cg2_ps overlap_cg2_cg3_ps overlap_cg3_cg4_ps overlap_cg4_cg5_ps overlap_cg5_dg_ps overlap_dg_cg1_ps
+  print s_cg1_cg2_ps s_cg2_cg3_ps s_cg3_cg4_ps s_cg4_cg5_ps s_cg5_dg_ps s_dg_cg1_ps
+  print high_pct low_pct power_shift_mw power_pulse_mw power_vddh_mw
+end
+print gated_ok
+echo "meas_failures = $&failures"
+.endc
+.end

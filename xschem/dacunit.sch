@@ -1,0 +1,35 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -400 0 0 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -300 -380 0 0 {name=p_VSS lab=VSS}
+C {devices/ipin.sym} -300 -360 0 0 {name=p_pbias lab=pbias}
+C {devices/ipin.sym} -300 -340 0 0 {name=p_sel lab=sel}
+C {devices/opin.sym} -300 -320 0 0 {name=p_out lab=out}
+T {UNIT SOURCE AND SWITCH} 100 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=Msource W=0.84 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l1 lab=pbias}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l2 lab=VDD}
+C {devices/lab_pin.sym} 120 -30 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 120 30 0 0 {name=l4 lab=mid}
+T {long channel for unit matching} 140 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mswitch W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=sel_b}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l6 lab=VDD}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 lab=mid}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l8 lab=out}
+T {series switch, drop well under the source overdrive} 340 -60 0 0 0.2 0.2 {}
+T {LOCAL INVERTER} 500 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Minvn W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l9 lab=sel}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l11 lab=sel_b}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Minvp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l13 lab=sel}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l14 lab=VDD}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l16 lab=sel_b}
