@@ -81,7 +81,7 @@ end
 
 * FIGURES
 * The fixed share is the constant part of the period in T = a + b/I, fitted at both ends.
-if min(freq) > 0
+if minimum(freq) > 0
   let f260 = freq[0]
   let f340 = freq[1]
   let f440 = freq[2]

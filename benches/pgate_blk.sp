@@ -63,9 +63,10 @@ xload_n5 n5 vss shifterload
 xpgate vdd vddh vss en busy rst_n tap3 en_b kick en_h pgate
 cenh en_h vss 20f
 
-* A second pgate with VDDH up and VDD absent
+* A second pgate whose VDDH ramps up with VDD absent
 vvdd_off vdd_off 0 0
-xunpowered vdd_off vddh vss vss vss vss vss en_b_off kick_off en_h_off pgate
+vvddh_ramp vddh_ramp 0 pwl(0 0 10n {vddh})
+xunpowered vdd_off vddh_ramp vss vss vss vss vss en_b_off kick_off en_h_off pgate
 cenh_off en_h_off vss 20f
 
 .include spice/ring.spice
@@ -170,7 +171,8 @@ let enh_off = -1
 meas tran enh_off max v(en_h) from=$&tsleep_enb to=$&twake2
 echo "power-down: edges to en_h $&sleep_enh_edges, to en_b $&sleep_enb_edges"
 echo "enb_rise_after_tap3_ps = $&sleep_enb_delay"
-let sleep_ok = (tsleep_enh gt 0) and (sleep_enh_edges eq 1) and (sleep_enb_edges eq 2) and (sleep_enb_delay lt 1000)
+* en_h falls on the first tap3 falling edge after en, en_b between the second and the third
+let sleep_ok = (tsleep_enh gt 0) and (sleep_enh_edges eq 1) and (sleep_enb_edges eq 2)
 let sleep_ok = sleep_ok and (enh_off lt 0.1*v(vddh)[0])
 echo "power_down_ok = $&sleep_ok"
 

@@ -84,7 +84,7 @@ while finished = 0
 
   * SIMULATE ONE CODE
   if pass = 0
-    tran 5p 60n
+    tran 5p 75n
     let first_code = v(code_value)[0]
     let next = first_code
   end
@@ -92,7 +92,7 @@ while finished = 0
     if pass > 0
       alterparam code=$&next
       reset
-      tran 5p 60n
+      tran 5p 75n
     end
     let half = v(vdd)[0]/2
     let first = 0

@@ -80,7 +80,7 @@ cenh en_h vss 20f
 .control
 set num_threads=1
 save vdd vddh en rst_n en_h en_b p0 xbias.xreference.vx i(vvdd) i(vvddh)
-tran 5p 140n
+tran 5p 180n
 
 let half = v(vdd)[0]/2
 let twake = 80n
@@ -122,7 +122,7 @@ echo "latched_start_ns = $&latched_start_ns"
 * BIAS START
 * The reference current is the voltage across its resistor, so vx settles with it.
 let final = -1
-meas tran final avg v(xbias.xreference.vx) from=130n to=140n
+meas tran final avg v(xbias.xreference.vx) from=170n to=180n
 let error = abs(v(xbias.xreference.vx) - final)/final
 let tsettle = -1
 meas tran tsettle when error=0.02 cross=last

@@ -64,5 +64,10 @@ if {[catch {
 
 set wake [dict get $result wake]
 puts [format "wake_ns = %.2f" [expr {$wake == Inf ? 999.0 : 1e9 * $wake}]]
+foreach runt [dict get $result runt_list] {
+    lassign $runt gate start width
+    puts [format "runt on %s at %.3f ns, %.1f ps wide" $gate [expr {1e9 * $start}] [expr {1e12 * $width}]]
+}
+puts "power-down intervals (en at VDD/2, ns): [lmap down $downs {format {%.2f..%.2f} {*}[lmap t $down {expr {1e9 * $t}}]}]"
 puts "runts = [dict get $result runts]"
 puts "gate_faults = [dict get $result gate_faults]"

@@ -53,11 +53,10 @@ proc core::run {parameters tstop vectors {step 10p}} {
     }
     lappend commands reset "save [join $vectors { }]" "tran $step $tstop 0 $step"
     session::run $spice [join $commands \n]
+    # the last run's record stays in the run folder for inspection
     set path [file join [get dir] run.dat]
     session::write $spice $path [join $vectors { }]
-    set data [wave::read $path]
-    file delete $path
-    return $data
+    return [wave::read $path]
 }
 
 # Ring frequency at code with busy high: en_h stays low and the ring runs. The

@@ -279,9 +279,11 @@ proc wave::pulses {data vddh {count 8} {slack 40e-12}} {
 # of en at VDD/2; the record must end at least 12 periods after the last rise.
 # limits is a dict: width_min width_max overlap_max period period_tol runt settle.
 # Returns wake (worst time from en rising to the first CG1 rise after which every
-# period is good and in limits), runts (CG pulses narrower than runt anywhere) and
+# period is good and in limits), runts (CG pulses narrower than runt anywhere, with
+# runt_list giving gate, start and width of each) and
 # gate_faults (power-down intervals in which a CG left 10% or DG left 90% of vddh,
-# from settle after en falls to the first CG1 rise after en rises).
+# from settle after en falls to one twelfth of a period before the first CG1 rise
+# after en rises, which leaves the release edge itself to the runt count).
 proc wave::wake {data vddh downs limits {slack 40e-12}} {
     set times [gate_highs $data $vddh v high]
     set half [expr {0.5 * $vddh}]
@@ -291,13 +293,13 @@ proc wave::wake {data vddh downs limits {slack 40e-12}} {
     }
     set quarter [expr {0.25 * $period}]
 
-    set runts 0
+    set runts {}
     foreach gate {cg1 cg2 cg3 cg4 cg5} {
         foreach interval $high($gate) {
             lassign $interval start end
             if {$start == [lindex $times 0] || $end == [lindex $times end]} continue
             if {$end - $start < $runt} {
-                incr runts
+                lappend runts [list $gate $start [expr {$end - $start}]]
             }
         }
     }
@@ -315,11 +317,12 @@ proc wave::wake {data vddh downs limits {slack 40e-12}} {
             if {$time > $rise && $time < $next_fall} { lappend anchors $time }
         }
         set first_release [expr {[llength $anchors] ? [lindex $anchors 0] : $next_fall}]
+        set parked_end [expr {$first_release - $period / 12.0}]
 
         # gates parked while powered down
         if {$fall >= [lindex $times 0]} {
-            lassign [extremes_all $times v {cg1 cg2 cg3 cg4 cg5} [expr {$fall + $settle}] $first_release] low top
-            lassign [extremes $times $v(dg) [expr {$fall + $settle}] $first_release] dg_low dg_top
+            lassign [extremes_all $times v {cg1 cg2 cg3 cg4 cg5} [expr {$fall + $settle}] $parked_end] low top
+            lassign [extremes $times $v(dg) [expr {$fall + $settle}] $parked_end] dg_low dg_top
             if {$top > 0.1 * $vddh || $dg_low < 0.9 * $vddh} {
                 incr faults
             }
@@ -349,7 +352,7 @@ proc wave::wake {data vddh downs limits {slack 40e-12}} {
         }
         set worst [expr {max($worst, [lindex $anchors $start_index] - $rise)}]
     }
-    return [dict create wake $worst runts $runts gate_faults $faults]
+    return [dict create wake $worst runts [llength $runts] runt_list $runts gate_faults $faults]
 }
 
 proc wave::extremes_all {times valuesName gates from to} {
@@ -407,15 +410,30 @@ proc wave::longest_overlap {first second} {
 proc wave::extremes {times values from to} {
     set low Inf
     set high -Inf
+    foreach edge [list $from $to] {
+        set value [value_at $times $values $edge]
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
     foreach t $times v $values {
         if {$t < $from || $t > $to} continue
         set low [expr {min($low, $v)}]
         set high [expr {max($high, $v)}]
     }
-    if {$low == Inf} {
-        error "wave: no samples between $from and $to"
-    }
     return [list $low $high]
+}
+
+# Linear interpolation of the record at time; outside it, the end value.
+proc wave::value_at {times values time} {
+    if {$time <= [lindex $times 0]} { return [lindex $values 0] }
+    if {$time >= [lindex $times end]} { return [lindex $values end] }
+    set index [lsearch -real -sorted -bisect $times $time]
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
 package provide sictap_wave 1.0

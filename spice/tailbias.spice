@@ -1,5 +1,5 @@
 .subckt tailbias VDD VSS en_b range c0 c1 c2 c3 c4 c5 ntail ptail
-* range is not connected yet: both ranges run as the 250 MHz range.
+* range is not used yet, so both settings give the 250 MHz range.
 
 * REFERENCE
 xreference VDD VSS en_b loop loop pbias ntail ptail vref

@@ -203,3 +203,14 @@ test "collection gate high in power-down is a fault" {
     set result [wave::wake $data 3.3 {{0 5e-9} {118e-9 150e-9}} [dict replace $limits settle 1e-9]]
     check {[dict get $result gate_faults] == 1} "faults [dict get $result gate_faults]"
 }
+
+test "release edge itself is not a fault" {
+    # the window must stop short of the first released CG1 rise, not at its mid-point
+    set data [synth::bursts $T [list [list 35e-9 20 $even] [list 178e-9 16 $even]] 250e-9]
+    set faults [dict get [wave::wake $data 3.3 {{0 5e-9} {118e-9 150e-9}} $limits] gate_faults]
+    check {$faults == 0} "faults $faults"
+}
+
+test "interpolated value inside a step" {
+    check {[near [wave::value_at {0 1 2} {0 2 4} 1.5] 3.0 1e-12]} "value [wave::value_at {0 1 2} {0 2 4} 1.5]"
+}

@@ -28,8 +28,10 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l9 lab=sel}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l11 lab=sel_b}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Minvp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 540 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Minvp W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l13 lab=sel}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l16 lab=sel_b}
+T {L=0.2 for low leakage in power-down} 740 -60 0 0 0.2 0.2 {}

@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l18 lab=outn}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l19 lab=top}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l20 lab=VDD}
-T {W=2 so the header, not the load, limits the rise at ss} 740 -60 0 0 0.2 0.2 {}
+T {W=2 so the header, not the load, limits the rise at ss. L=0.2 would cut standby leakage but slows the ring by 30% at ff} 740 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=Mhead W=24 L=0.3 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l21 lab=ptail}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l22 lab=top}
@@ -56,13 +56,13 @@ C {devices/lab_pin.sym} 1320 -30 0 0 {name=l26 lab=outp}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l28 lab=VSS}
 T {power-down clamp, p low} 1340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mclampn W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mclampn W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l29 lab=en}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l30 lab=outn}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l32 lab=VDD}
 T {power-down clamp, n high} 1540 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=Mmatchp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=Mmatchp W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 120 230 0 0 {name=l34 lab=outp}
 C {devices/lab_pin.sym} 120 170 0 0 {name=l35 lab=VDD}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 880 200 0 0 {name=l49 lab=en_b}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l50 lab=en}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=Menp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=Menp W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l53 lab=en_b}
 C {devices/lab_pin.sym} 1120 230 0 0 {name=l54 lab=en}
 C {devices/lab_pin.sym} 1120 170 0 0 {name=l55 lab=VDD}

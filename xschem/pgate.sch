@@ -29,7 +29,7 @@ C {sky130_stdcells/and2_1.sym} 500 0 0 0 {name=xkick VGND=VSS VNB=VSS VPB=VDD VP
 C {devices/lab_pin.sym} 440 -20 0 0 {name=l8 lab=on}
 C {devices/lab_pin.sym} 440 20 0 0 {name=l9 lab=on_late_n}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l10 lab=kick}
-T {kick lasts one delay gate. An and2, because a nor2 rises through its series pfets and cut the kick to 0.23 ns at ss} 420 60 0 0 0.2 0.2 {}
+T {The kick lasts one delay gate. It is an and2 because a nor2 rises through series pfets, which cut the kick to 0.23 ns at ss.} 420 60 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 700 0 0 0 {name=xen_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 640 -20 0 0 {name=l11 lab=on}
 C {devices/lab_pin.sym} 640 20 0 0 {name=l12 lab=run}
@@ -99,24 +99,25 @@ C {devices/lab_pin.sym} 520 870 0 0 {name=l56 lab=shifty}
 C {devices/lab_pin.sym} 520 930 0 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 520 900 0 0 {name=l58 lab=VSS}
 T {matches the other side} 540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 900 0 0 {name=Mlatchx W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 900 0 0 {name=Mlatchx W=1.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 680 900 0 0 {name=l59 lab=shifty}
 C {devices/lab_pin.sym} 720 930 0 0 {name=l60 lab=shiftx}
 C {devices/lab_pin.sym} 720 870 0 0 {name=l61 lab=VDDH}
 C {devices/lab_pin.sym} 720 900 0 0 {name=l62 lab=VDDH}
-T {pulls shiftx up fast enough for the en_h fall} 740 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 900 0 0 {name=Mlatchy W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {strong, it pulls shiftx up for the en_h fall} 740 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 900 0 0 {name=Mlatchy W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l63 lab=shiftx}
 C {devices/lab_pin.sym} 920 930 0 0 {name=l64 lab=shifty}
 C {devices/lab_pin.sym} 920 870 0 0 {name=l65 lab=VDDH}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l66 lab=VDDH}
-T {matches the other side} 940 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 900 0 0 {name=Mhold W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 900 0 0 {name=l67 lab=VDDH}
+T {weak, so shifty falls fast against it} 940 840 0 0 0.2 0.2 {}
+T {Mlatchx is the stronger pull-up, so shiftx wins when VDDH rises with VDD absent, and Mhold then holds that state without a static current.} 0 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 900 0 0 {name=Mhold W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l67 lab=shiftx}
 C {devices/lab_pin.sym} 1120 870 0 0 {name=l68 lab=shifty}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 1120 900 0 0 {name=l70 lab=VSS}
-T {holds en_h low without VDD, a few uA} 1140 840 0 0 0.2 0.2 {}
+T {keeps shifty low while shiftx is high, so en_h stays low without VDD} 1140 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 900 0 0 {name=Moutn W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 900 0 0 {name=l71 lab=shiftx}
 C {devices/lab_pin.sym} 1320 870 0 0 {name=l72 lab=en_h}

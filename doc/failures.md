@@ -9,3 +9,51 @@ The first trim run at tt found the ring stopped at every code, with p0 resting a
 ## Reset not seen by the ring-domain counter in Icarus
 
 With the ring stopped from the start, the trim search ran until its time-out instead of ending with error. The testbenches declared rst_n low at time zero, which Icarus does not treat as a falling edge, and the ring-domain counter has no other clock, so the Gray count stayed unknown. The testbenches now drive a real reset pulse (high, then low for 200 ns). A stopped ring then ends the search with error high after one window.
+
+## f(I) of the loaded stage, and the choice of u and the reference
+
+Before the reference and the unit size were chosen, we drove the six stage tails from a bench current through a diode matched to one tail (benches/fi.sp) and measured the ring frequency at VDD/2. The PMOS header took pshare times the tail current from a second matched diode. Every tap carried its shifter input, its tap buffer and 4 fF of estimated wire. The fixed share is `a / T` in a fit `T = a + b / I` between two currents.
+
+The first stage (pair W=1, tail W=2 L=0.5, loads W=1, header W=4 L=0.5) failed in two ways. With its loads unstarved it did not oscillate below about 160 uA at tt, because the tail could not pull a node down against a fully on load, and it reached only 154 MHz at 320 uA. Starved at half the tail current, its fixed share was 28 to 44% at tt and 49 to 66% at ss_cold, far over the 10% the trim range allows. We therefore starve the PMOS loads through ptail from the same DAC sum and widened the stage to pair W=3, tail W=12 L=0.5, loads W=2 L=0.15, header W=24 L=0.3.
+
+Released stage, schematic, `signoff sim` of benches/fi.sp:
+
+| Corner | 260 uA | 340 uA | 440 uA | 520 uA | Fixed share |
+|---|---|---|---|---|---|
+| tt | 161.5 MHz | 218.7 MHz | 284.2 MHz | 325.1 MHz | -0.6% |
+| ss_cold | 173.9 MHz | 219.1 MHz | 255.9 MHz | 274.9 MHz | 26.5% |
+| ff_hot | 162.3 MHz | 227.3 MHz | 304.3 MHz | 357.5 MHz | -9.2% |
+
+- Near 260 uA the three corners agree within 10% at a fixed current, so the reference should hold its current nearly constant over corners. It is a VGS/R reference on res_high_po. A constant-gm reference would move as 1/(mobility R^2), about -30% at ss_cold and +50% at ff_hot.
+- ss_cold compresses the top of the range, because the load PMOS and the header run out of headroom at 1.62 V. f(63) still reaches 257 MHz there.
+- ff_hot is the steepest corner, about 1.1 MHz/uA near 250 MHz. With u = 1/70 its step there would be about 1.7%, over the 1.5% limit, so we take u = 1/90 (a base of 90 units). The plan's u of 1/70 is therefore not used.
+- Below about 150 uA the stage stalls at every corner, so the base current never goes that low.
+
+## Ring stage stalls and saturates
+
+The first stage stalled below 160 uA with unstarved loads and saturated above 200 uA because the loads, header and tail ran out of headroom at 1.62 V. Fixed by starving the loads through ptail and by the wider stage above.
+
+## Reference start-up and stability
+
+- A VGS/R reference with a follower and a PMOS diode in one branch needed about 2.1 V at ss_cold. The diode-connected mirror PMOS now feeds the resistor directly, and a second NMOS gain stage closes the loop.
+- The first start-up pull-down held the mirror gate low and latched the reference with 3.5 mA of tail current. Start-up now lifts the loop through a PMOS push that lets go once the loop runs.
+- The tail current first appeared 35 ns after enable, because the unit array's gate line (about 1.5 pF) sat in the loop and was slewed by 20 uA. The array's bias is now a copy outside the loop, with a slew device on pbias released when ntail rises.
+- With the array's gate load on the loop's diode node, the phase margin was 14 degrees at 40 MHz. With the copy and a 10 x 10 um MOS capacitor it is 68.6 degrees at 32 MHz (benches/stability.sp, tt, schematic).
+
+## False non-monotonic DAC steps
+
+The dac bench first showed steps of up to -2% at ff_hot. Trapezoidal integration rang on the bias lines after each code change, and long time steps interpolated across a change. The bench now uses gear integration with a 2 ns step limit, and a static check at codes 30 to 34 agreed with it.
+
+## Ring and bias leakage in power-down
+
+Ring and tail bias drew 1.87 uA at ff_hot with en low. Off pfet_01v8 at L=0.15 leaks about 50 nA/um at 85 C, in every stage's load, the tap buffers and the unit inverters. The tap buffer PMOS, unit inverters and small switches moved to L=0.2, which left about 0.9 uA (scratch deck of ring and bias). The ring loads stay at L=0.15, because L=0.2 slows the ring by about 30% at ff_hot.
+
+## Combiner balance and the drain-gate pair
+
+- The first combiner (NAND PMOS 1 um, series NMOS 2 um) gave s = +145 ps at tt and widths near 480 ps, because the NAND's rise through one thick-oxide PMOS was far slower than its fall through the series NMOS pair. The NAND PMOS is now 2.1 um, and s moves about 100 ps per um of that width.
+- comb_or sized like comb_and gave a DG-CG1 overlap of 92 ps at tt, because DG falls through the NOR's series PMOS (design review R3). The NOR's series PMOS is now 5.6 um.
+- Wider comb_or pins alone loaded P5 and Pb0 more than the other phases and cut CG1's width to 308 ps. comb_and's pins carry gate-only dummies up to comb_or's pin capacitance, so every phase sees the same load.
+
+## Shifter crossing moved by its load
+
+Loaded by the final combiner pins (about 7.7 um of gate each), the shifter's outp and outn crossed 12 ps apart at tt and 18 ps at ss_cold. The trip inverters and the keeper now drive internal nodes, with an output buffer on each side, and the crossing skew is within 3 ps at the three corners (benches/lvlshift_blk.sp, schematic).
