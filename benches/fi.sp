@@ -28,9 +28,9 @@ vkick kick_b 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 1.5n 0 1.55n {vdd})
 xkick kick_b kick vdd vss benchinv
 
 * RING AND TAP LOADS
-xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap3 ring
+xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap1 ring
 cclk ring_clk vss 4f
-ctap3 tap3 vss 4f
+ctap1 tap1 vss 4f
 * Each tap drives one level shifter input, a 1.8 V device of about 2 fF.
 .subckt shifterload in vss
 xgate vss in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

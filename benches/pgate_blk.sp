@@ -40,7 +40,7 @@ xbit5 bit5_pwl c5 vdd vss drive
 xbias vdd vss en_b range c0 c1 c2 c3 c4 c5 ntail ptail tailbias
 
 * RING AND LOADS
-xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap3 ring
+xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap1 ring
 cclk ring_clk vss 4f
 .subckt shifterload in vss
 xgate vss in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
@@ -60,7 +60,7 @@ xload_n5 n5 vss shifterload
 
 * POWER GATE
 * en_h drives the six combiners' enables, about 20 fF with wire.
-xpgate vdd vddh vss en busy rst_n tap3 en_b kick en_h pgate
+xpgate vdd vddh vss en busy rst_n tap1 en_b kick en_h pgate
 cenh en_h vss 20f
 
 * A second pgate whose VDDH ramps up with VDD absent
@@ -74,7 +74,7 @@ cenh_off en_h_off vss 20f
 
 .control
 set num_threads=1
-save vdd vddh en busy rst_n tap3 en_b kick en_h en_h_off i(vvddh)
+save vdd vddh en busy rst_n tap1 en_b kick en_h en_h_off i(vvddh)
 tran 5p 280n
 
 let half = v(vdd)[0]/2
@@ -90,8 +90,8 @@ let treset = 230n
 * Crossings are interpolated between samples. Every other entry of falls is 1 s, so the
 * window tests below ignore it.
 let n = length(time)
-let before = v(tap3)[0,n-2]
-let after = v(tap3)[1,n-1]
+let before = v(tap1)[0,n-2]
+let after = v(tap1)[1,n-1]
 let t0 = time[0,n-2]
 let t1 = time[1,n-1]
 let fall = (before ge half) and (after lt half)
@@ -122,15 +122,15 @@ let wake_enh_ns = (tenh - twake1)*1e9
 let counted = (falls gt twake1) and (falls lt tenh)
 let wake_edges = mean(counted)*length(counted)
 let before = vecmax(falls*(falls lt tenh))
-let enh_rise_after_tap3_ps = (tenh - before)*1e12
+let enh_rise_after_tap1_ps = (tenh - before)*1e12
 echo "enb_fall_ps = $&enb_fall_ps"
 echo "kick_ps = $&kick_ps"
 echo "wake_enh_ns = $&wake_enh_ns"
-echo "enh_rise_after_tap3_ps = $&enh_rise_after_tap3_ps"
-echo "tap3 falling edges from en to en_h $&wake_edges"
+echo "enh_rise_after_tap1_ps = $&enh_rise_after_tap1_ps"
+echo "tap1 falling edges from en to en_h $&wake_edges"
 let enb_ok = (tenb gt 0) and (enb_fall_ps lt 500)
 let kick_ok = (kick_up gt 0) and (kick_ps gt 250) and (kick_ps lt 800) and (kick_peak gt 0.9*v(vdd)[0]) and (kick_again gt tsleep)
-let wake_ok = (tenh gt 0) and (wake_edges eq 4) and (enh_rise_after_tap3_ps gt 0) and (enh_rise_after_tap3_ps lt 1000)
+let wake_ok = (tenh gt 0) and (wake_edges eq 4) and (enh_rise_after_tap1_ps gt 0) and (enh_rise_after_tap1_ps lt 1000)
 echo "wake_enb_ok = $&enb_ok"
 echo "wake_kick_ok = $&kick_ok"
 echo "wake_enh_ok = $&wake_ok"
@@ -152,7 +152,7 @@ let busy_align = (tbusy_down - vecmax(falls*(falls lt tbusy_down)))*1e12
 let counted = (falls gt tready) and (falls lt tbusy_up)
 let ready_edges = mean(counted)*length(counted)
 let ready_align = (tbusy_up - vecmax(falls*(falls lt tbusy_up)))*1e12
-echo "enh_fall_after_tap3_ps = $&busy_align"
+echo "enh_fall_after_tap1_ps = $&busy_align"
 let busy_ok = (tbusy_down gt 0) and (tbusy_down lt tready) and (busy_edges eq 1) and (busy_align lt 1000)
 let busy_ok = busy_ok and (tbusy_up gt 0) and (ready_edges eq 1) and (ready_align lt 1000) and (enb_busy lt half)
 echo "busy_ok = $&busy_ok"
@@ -170,8 +170,8 @@ let sleep_enb_delay = (tsleep_enb - vecmax(falls*(falls lt tsleep_enb)))*1e12
 let enh_off = -1
 meas tran enh_off max v(en_h) from=$&tsleep_enb to=$&twake2
 echo "power-down: edges to en_h $&sleep_enh_edges, to en_b $&sleep_enb_edges"
-echo "enb_rise_after_tap3_ps = $&sleep_enb_delay"
-* en_h falls on the first tap3 falling edge after en, en_b between the second and the third
+echo "enb_rise_after_tap1_ps = $&sleep_enb_delay"
+* en_h falls on the first tap1 falling edge after en, en_b between the second and the third
 let sleep_ok = (tsleep_enh gt 0) and (sleep_enh_edges eq 1) and (sleep_enb_edges eq 2)
 let sleep_ok = sleep_ok and (enh_off lt 0.1*v(vddh)[0])
 echo "power_down_ok = $&sleep_ok"

@@ -35,7 +35,7 @@ vcode code_value 0 {code}
 
 * TAIL BIAS AND RING
 xbias vdd vss en_b vss c0 c1 c2 c3 c4 c5 ntail ptail tailbias
-xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap3 ring
+xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap1 ring
 .include spice/tailbias.spice
 .include spice/ring.spice
 
@@ -57,7 +57,7 @@ xload_n3 n3 vss shifterload
 xload_n4 n4 vss shifterload
 xload_n5 n5 vss shifterload
 cclk ring_clk vss 4f
-ctap3 tap3 vss 4f
+ctap1 tap1 vss 4f
 
 .control
 set num_threads=1

@@ -38,10 +38,10 @@ xbit5 bit5_drive c5 vdd vss benchinv
 
 * DEVICE UNDER TEST
 xbias vdd vss en_b vss c0 c1 c2 c3 c4 c5 ntail ptail tailbias
-xphase vdd vddh vss ntail ptail en_b kick P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 Pb5 ring_clk tap3 phasegen
+xphase vdd vddh vss ntail ptail en_b kick P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 Pb5 ring_clk tap1 phasegen
 
 * LOADS
-* Combiner inputs, about 2.5 fF each, stand in for pulsegen. ring_clk and tap3
+* Combiner inputs, about 2.5 fF each, stand in for pulsegen. ring_clk and tap1
 * drive one flop clock or one gate input of the logic with its wire.
 cload_P0 P0 vss 2.5f
 cload_P1 P1 vss 2.5f
@@ -56,4 +56,4 @@ cload_Pb3 Pb3 vss 2.5f
 cload_Pb4 Pb4 vss 2.5f
 cload_Pb5 Pb5 vss 2.5f
 cload_clk ring_clk vss 5f
-cload_tap3 tap3 vss 5f
+cload_tap1 tap1 vss 5f

@@ -32,7 +32,7 @@ set spice [session::open $deck [file join $dir ngspice.log]]
 
 proc ring_frequency {code} {
     global spice dir vdd
-    session::run $spice "alterparam code=$code\nreset\nsave ring_clk\ntran 5p 70n 0 20p"
+    session::run $spice "alterparam code=$code\nreset\nsave ring_clk\ntran 10p 90n 0 10p"
     set path [file join $dir ring_$code.dat]
     session::write $spice $path v(ring_clk)
     set data [wave::read $path]

@@ -60,10 +60,11 @@ proc core::run {parameters tstop vectors {step 10p}} {
 }
 
 # Ring frequency at code with busy high: en_h stays low and the ring runs. The
-# search needs it to well under one count in 256, so four periods on a 40 ps step
-# limit serve, which keeps each visited code short.
+# search needs it to well under one count in 256, so the last four periods serve.
+# The run must outlast the tail's settling after wake (about 30 ns at ss_cold), or
+# the search sees the fast first cycles and ends a few codes low.
 proc core::ring_frequency {code} {
-    set data [run [list code $code busy_level [get vdd] rise0 2n] 45n {v(ring_clk)} 40p]
+    set data [run [list code $code busy_level [get vdd] rise0 2n] 65n {v(ring_clk)}]
     if {[catch {wave::frequency [dict get $data time] [dict get $data v(ring_clk)] [expr {[get vdd] / 2.0}] 4} f]} {
         puts stderr "code $code: $f"
         return 0.0

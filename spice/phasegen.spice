@@ -1,7 +1,7 @@
-.subckt phasegen VDD VDDH VSS ntail ptail en_b kick P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 Pb5 ring_clk tap3
+.subckt phasegen VDD VDDH VSS ntail ptail en_b kick P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 Pb5 ring_clk tap1
 
 * SPICE names are case-blind, so the 1.8 V taps are tap_p/tap_n to keep them apart from P and Pb.
-xring VDD VSS ntail ptail en_b kick tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 ring_clk tap3 ring
+xring VDD VSS ntail ptail en_b kick tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 ring_clk tap1 ring
 
 * SHIFTERS
 * Shifter k sits beside stage k, so Pk is in phase with pk and Pbk with nk.

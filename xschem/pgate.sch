@@ -10,7 +10,7 @@ C {devices/iopin.sym} -300 -360 0 0 {name=p_VSS lab=VSS}
 C {devices/ipin.sym} -300 -340 0 0 {name=p_en lab=en}
 C {devices/ipin.sym} -300 -320 0 0 {name=p_busy lab=busy}
 C {devices/ipin.sym} -300 -300 0 0 {name=p_rst_n lab=rst_n}
-C {devices/ipin.sym} -300 -280 0 0 {name=p_tap3 lab=tap3}
+C {devices/ipin.sym} -300 -280 0 0 {name=p_tap1 lab=tap1}
 C {devices/opin.sym} -300 -260 0 0 {name=p_en_b lab=en_b}
 C {devices/opin.sym} -300 -240 0 0 {name=p_kick lab=kick}
 C {devices/opin.sym} -300 -220 0 0 {name=p_en_h lab=en_h}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 640 20 0 0 {name=l12 lab=run}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l13 lab=en_b}
 T {CYCLE COUNT ON TAP3 FALLING} 0 300 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtn_1.sym} 150 400 0 0 {name=xcount1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 380 0 0 {name=l14 lab=tap3}
+C {devices/lab_pin.sym} 60 380 0 0 {name=l14 lab=tap1}
 C {devices/lab_pin.sym} 60 400 0 0 {name=l15 lab=on}
 C {devices/lab_pin.sym} 60 420 0 0 {name=l16 lab=rst_n}
 C {devices/lab_pin.sym} 240 380 0 0 {name=l17 lab=count1}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 290 380 0 0 {name=l18 lab=count1}
 C {devices/lab_pin.sym} 290 420 0 0 {name=l19 lab=on}
 C {devices/lab_pin.sym} 410 400 0 0 {name=l20 lab=count1_on}
 C {sky130_stdcells/dfrtn_1.sym} 550 400 0 0 {name=xcount2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 460 380 0 0 {name=l21 lab=tap3}
+C {devices/lab_pin.sym} 460 380 0 0 {name=l21 lab=tap1}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l22 lab=count1_on}
 C {devices/lab_pin.sym} 460 420 0 0 {name=l23 lab=rst_n}
 C {devices/lab_pin.sym} 640 380 0 0 {name=l24 lab=count2}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 690 380 0 0 {name=l25 lab=count2}
 C {devices/lab_pin.sym} 690 420 0 0 {name=l26 lab=on}
 C {devices/lab_pin.sym} 810 400 0 0 {name=l27 lab=count2_on}
 C {sky130_stdcells/dfrtn_1.sym} 950 400 0 0 {name=xcount3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 860 380 0 0 {name=l28 lab=tap3}
+C {devices/lab_pin.sym} 860 380 0 0 {name=l28 lab=tap1}
 C {devices/lab_pin.sym} 860 400 0 0 {name=l29 lab=count2_on}
 C {devices/lab_pin.sym} 860 420 0 0 {name=l30 lab=rst_n}
 C {devices/lab_pin.sym} 1040 380 0 0 {name=l31 lab=count3}
@@ -68,17 +68,17 @@ C {devices/lab_pin.sym} 290 600 0 0 {name=l35 lab=on}
 C {devices/lab_pin.sym} 290 640 0 0 {name=l36 lab=busy_n}
 C {devices/lab_pin.sym} 410 600 0 0 {name=l37 lab=release_d}
 C {sky130_stdcells/dfrtn_1.sym} 550 600 0 0 {name=xrelease VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 460 580 0 0 {name=l38 lab=tap3}
+C {devices/lab_pin.sym} 460 580 0 0 {name=l38 lab=tap1}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l39 lab=release_d}
 C {devices/lab_pin.sym} 460 620 0 0 {name=l40 lab=rst_n}
 C {devices/lab_pin.sym} 640 580 0 0 {name=l41 lab=release}
-T {the run flop keeps en_b low one tap3 cycle past release} 420 660 0 0 0.2 0.2 {}
+T {the run flop keeps en_b low one tap1 cycle past release} 420 660 0 0 0.2 0.2 {}
 C {sky130_stdcells/or2_1.sym} 750 600 0 0 {name=xrun_gate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 690 580 0 0 {name=l42 lab=on}
 C {devices/lab_pin.sym} 690 620 0 0 {name=l43 lab=release}
 C {devices/lab_pin.sym} 810 600 0 0 {name=l44 lab=run_d}
 C {sky130_stdcells/dfrtn_1.sym} 950 600 0 0 {name=xrun VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 860 580 0 0 {name=l45 lab=tap3}
+C {devices/lab_pin.sym} 860 580 0 0 {name=l45 lab=tap1}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l46 lab=run_d}
 C {devices/lab_pin.sym} 860 620 0 0 {name=l47 lab=rst_n}
 C {devices/lab_pin.sym} 1040 580 0 0 {name=l48 lab=run}

@@ -100,44 +100,44 @@ C {devices/lab_pin.sym} 1320 300 0 0 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l57 lab=sense_tail}
 C {devices/lab_pin.sym} 1320 330 0 0 {name=l58 lab=VSS}
 T {releases pbias once ntail is up} 1340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mstart_bias W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mstart_bias W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l59 lab=sense_tail}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l61 lab=pbias}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l62 lab=VSS}
-T {slews the array gate line, which the copy alone charges in 50 ns} 1540 240 0 0 0.2 0.2 {}
+T {weak, because a strong pull-down here left pbias low and the first ring cycles 30% fast} 1540 240 0 0 0.2 0.2 {}
 T {BIAS COPY FOR THE UNIT ARRAY} 100 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=Mcopy W=5.7 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=Mcopy W=22.8 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l63 lab=pcore}
 C {devices/lab_pin.sym} 120 600 0 0 {name=l64 lab=VDD}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 120 630 0 0 {name=l66 lab=nmirror}
 T {keeps the array gate load out of the loop} 140 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=Mnmirror W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=Mnmirror W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l67 lab=nmirror}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l68 lab=VSS}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l69 lab=nmirror}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l70 lab=VSS}
 T {L=1 for copy accuracy} 340 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=Mnsink W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=Mnsink W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l71 lab=nmirror}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 520 570 0 0 {name=l73 lab=pbias}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l74 lab=VSS}
 T {same as Mnmirror} 540 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=Mpdiode W=5.7 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=Mpdiode W=16.9 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l75 lab=pbias}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 720 570 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l78 lab=pbias}
-T {27 units at the unit W/L} 740 540 0 0 0.2 0.2 {}
+T {four times the core current, so pbias recovers in a few ns after start-up} 740 540 0 0 0.2 0.2 {}
 T {BASE CURRENT AND TAIL MIRRORS} 900 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=Mbase W=18.9 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=Mbase W=15.12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l79 lab=pbias}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l82 lab=ntail}
-T {90 units of fixed base current} 940 540 0 0 0.2 0.2 {}
+T {72 units of fixed base current, so u = 1/72} 940 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=Mntail W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l83 lab=ntail}
 C {devices/lab_pin.sym} 1120 600 0 0 {name=l84 lab=VSS}

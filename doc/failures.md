@@ -57,3 +57,23 @@ Ring and tail bias drew 1.87 uA at ff_hot with en low. Off pfet_01v8 at L=0.15 l
 ## Shifter crossing moved by its load
 
 Loaded by the final combiner pins (about 7.7 um of gate each), the shifter's outp and outn crossed 12 ps apart at tt and 18 ps at ss_cold. The trip inverters and the keeper now drive internal nodes, with an output buffer on each side, and the crossing skew is within 3 ps at the three corners (benches/lvlshift_blk.sp, schematic).
+
+## Narrow pulses after wake, and a search that ended low at ff_hot
+
+The first whole run (schematic, all corners) failed the wake row at ff_hot and counted 11 runts at tt and 36 at ff_hot. After each wake the ring started up to 30% fast and took about 30 ns to settle, so the first pulses after release were 235 to 290 ps wide. The same settling misled the search in the pulses and wake benches, which measured each visited code within 45 ns of wake. At ff_hot it ended on code 1, and the settled period was 4.14 ns, 3.5% slow, so no period passed the wake limits.
+
+The cause was the unit array's gate line (pbias). The reference overshot at start-up, its copy branch pulled pbias low, and the start-up pull-down on pbias added to it. The copy alone then recharged the line slowly. We made the copy branch four times stronger (Mcopy, Mnmirror, Mnsink and Mpdiode, same unit current) and weakened the pbias pull-down to W=0.42 L=1. In a deck of ring and tail bias at ff_hot the first periods after start are now 2.81, 3.40, 3.84 and 4.03 ns against 4.14 ns settled, where they were 2.62, 2.79, 3.11, 3.45 and 3.73 ns. The ring starts a few ns later, so latched_start_ns at ss_cold rose from 26.7 to 35.5 ns (startup bench, schematic). Each visited code is now simulated for 65 ns and the trim bench for 90 ns.
+
+## Time step too small at the stop time
+
+With a 20 ps step limit, transients of the trim deck longer than about 70 ns ended with "Timestep too small" exactly at the stop time, although the waveforms were sound. The same runs pass with a 10 ps step and limit, which every bench now uses for runs of that length.
+
+## Width spread under mismatch, and the shifter keeper
+
+The first shifter (cross-coupled latch, trip inverters and a cross-coupled keeper) gave a width sigma of 14.5 ps and a worst spread of five widths of 60 ps in 10 mismatch samples at tt (benches/pulsegen_blk.sp, schematic), against 25 ps. Each width is the difference of two whole chains, shifter k-1's P rise and shifter k's Pb fall, so their mismatch does not cancel. The keeper held both outputs until the slow side of the latch flipped, about 570 ps after the fast side, and that latency carried most of the sigma. Larger devices and a stronger keeper cut it only to 55 ps over three further attempts.
+
+The shifter is now a plain latch with no keeper. outp is one inverter on latch_n and outn two, so P rise and Pb fall, the two edges that set every CG and DG edge, both follow the fast fall of latch_n. The plan's mid-swing crossing of outp and outn therefore holds on the rising edge only (within 17 ps). On the falling edge Pb rises about 300 ps after P falls, which no gate edge uses. The worst spread in 10 samples is now 9.6 ps at tt, 14.9 ps at ss_cold and 7.7 ps at ff_hot (pulsegen_blk, schematic), and the width at ff with VDD 1.62 V and VDDH 3.0 V rose from 288 to 308 ps.
+
+## Ring range after the heavier shifter input
+
+The new shifter's thin input device is W=2.5 where it was W=1, so every ring tap carries about 2 fF more. In the wake bench at ss_cold the search then ran to code 63 and the ring settled at 243 MHz. We raised the unit current by 9/8 with the base current unchanged (Mbase and Mpdiode both scaled by 8/9), so u is now 1/80.
