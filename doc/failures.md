@@ -76,4 +76,14 @@ The shifter is now a plain latch with no keeper. outp is one inverter on latch_n
 
 ## Ring range after the heavier shifter input
 
-The new shifter's thin input device is W=2.5 where it was W=1, so every ring tap carries about 2 fF more. In the wake bench at ss_cold the search then ran to code 63 and the ring settled at 243 MHz. We raised the unit current by 9/8 with the base current unchanged (Mbase and Mpdiode both scaled by 8/9), so u is now 1/80.
+The new shifter's thin input device is W=2.5 where it was W=1, so every ring tap carries about 2 fF more. In the wake bench at ss_cold the search then ran to code 63 and the ring settled at 243 MHz. A unit 9/8 larger (u = 1/80) still left f(63) at 241 MHz at ss_cold. We then raised every current by 8% and the unit by a further 11% (Mbase W=15.12, Mpdiode W=16.9), so u is now 1/72. The trim bench (schematic) then gives f(63) = 251.3 MHz at ss_cold, f(0) = 235.4 MHz and a step of 1.38% at ff_hot, all inside their rows with little margin. The plan's choice of u near 1/70 turned out right for the final load, after the f(I) study had pointed to 1/90.
+
+## Power-down release cut a pulse at ss_cold
+
+With the release on p3 falling (9T/12), en_h reached the combiners 1.1 ns after the tap edge at ss_cold, which is on the next CG1 rise. The wake bench at ss_cold then found DG low before the first released CG1 had crossed mid-swing (gate_faults = 1). The plan's phase assumed about 1 ns of margin on each side of the edge, which the thick-oxide enable shifter does not leave at -20 C. pgate now switches on p1 falling (7T/12), which puts en_h at the combiners about 0.8 ns inside the drain-gate window on either side at the three corners.
+
+## pgate
+
+- The kick lasted 58 ps with dlygate4sd1_1, which delays a rising edge by only 125 ps at tt. dlygate4sd3_1 gives a 338 ps kick.
+- en_h fell 1.16 ns after its tap edge at ss_cold, because the enable shifter's fall waits for each side of its latch in turn against fully-on latch PMOS with a 1.62 V gate on g5v0d10v5 pull-downs. The latch is now asymmetric (Mlatchx 1.5/0.5, Mlatchy 0.42/0.5).
+- With VDD absent and VDDH ramped in 10 ns, en_h rises to 2.4 V at tt (benches/pgate_blk.sp, flag unpowered_ok = 0 at every corner). The hold device only keeps a state that the latch has already won, and the latch loses the power-up race. This is still open and stands in signoff/pending.
