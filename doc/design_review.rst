@@ -45,7 +45,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - R7
      - en falling 100 ps into CG3 gives a 100 ps runt, and the clamps race P against Pb. The wake release on p0 can give a runt CG5.
      - medium
-     - en_h changes only on a falling edge of p3, on wake, power-down and busy. Clamps and tail shut one ring cycle after en_h falls.
+     - en_h changes only on a falling edge of one ring phase, on wake, power-down and busy. Clamps and tail shut one ring cycle after en_h falls. The phase is p1 (7T/12), not the plan's p3, because pgate's 1.1 ns delay at ss_cold put a p3 edge on CG1's rise (doc/failures.md).
      - wake bench, power-down entered inside CG1, CG3 and CG5. Own row wake_runts (pulses narrower than 293 ps) must be 0.
    * - R8
      - clk_ref toggling in power-down through a clock gate and flops costs 0.7 to 2.4 µA against 2 µA.
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - pgate has no reset and reaches power-down only on p3 edges. Powered up in the running state with the ring latched, it never clamps and the bias draws hundreds of µA.
      - high
      - rst_n reaches pgate and asynchronously forces en_h low, the clamps on and the tail off.
-     - startup bench reset case (pgate storage set to running, en low).
+     - startup bench reset case (pgate storage set to running, en low). Own rows reset_parked_enh (en_h at most 0.3 V) and reset_parked_current (at most 2 uA).
    * - C3
      - A polarity slip that pulls DG low in power-down, or a first CG1 pulse cut by a late en_h, passes every bench.
      - medium

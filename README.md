@@ -15,7 +15,7 @@ Sictap is a pixel-local gate-driver hard macro for a stacked burst-mode image se
 
 ## Results
 
-The last whole run of `signoff run signoff/sictap.toml` was made on commit e0edff0, on the schematic with estimated wire loads (no layout is drawn yet). It ended SIGNOFF FAIL before signoff/pending listed its three missed rows, and every row that is not met stands in signoff/pending.
+The last whole run of `signoff run signoff/sictap.toml` was CI's, on a clean clone of commit 91d00fb, on the schematic with estimated wire loads (no layout is drawn yet). It ended SIGNOFF OPEN: every row that is not met, and every part not built yet, stands in signoff/pending. It gave the same figures as the run on e0edff0, whose circuits are the same.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -108,4 +108,4 @@ Bench times from the last whole run (commit e0edff0, 8 cores), each run on one t
 | startup | 3 | 12 min | 4.3 min |
 | stability | 3 | 5 s | 2 s |
 
-That whole signoff run took 24.7 minutes and 156 CPU-minutes. CI's whole time is printed on its last line.
+That whole signoff run took 24.7 minutes and 156 CPU-minutes. CI on a clean clone of 91d00fb (`.ci/run` with an empty HOME) took 20.3 minutes and 125 CPU-minutes in all, and prints its own time on its last line.
