@@ -8,12 +8,11 @@ CORNER ?= tt
 VDD ?=
 VDDH ?=
 TEMP ?=
-comma := ,
-empty :=
-space := $(empty) $(empty)
-AT := $(subst $(space),$(comma),$(strip $(if $(VDD),vdd=$(VDD)) $(if $(VDDH),vddh=$(VDDH)) $(if $(TEMP),temp=$(TEMP))))
+BLOCK ?= ring
+SEED ?= 1
+SAMPLES ?= 10
 
-.PHONY: all netlist sim check-scripts signoff test clean
+.PHONY: all netlist sim mc check-scripts signoff test clean
 
 all: netlist
 
@@ -24,9 +23,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# The whole macro at one point: the pulses bench, search included.
+# The whole macro at one point: the pulses bench, search included. CORNER is a
+# process (tt, ss, ff) or a corner's name; VDD, VDDH and TEMP move the point.
 sim: netlist
-	signoff sim signoff/sictap.toml pulses --corner $(CORNER) $(if $(AT),--at $(AT))
+	tclsh scripts/targets.tcl sim "$(CORNER)" "$(VDD)" "$(VDDH)" "$(TEMP)"
+
+# One block's bench over mismatch samples drawn from SEED, with each sample's
+# figures and their spread.
+mc: netlist
+	tclsh scripts/targets.tcl mc "$(BLOCK)" "$(SEED)" "$(SAMPLES)" "$(CORNER)"
 
 check-scripts:
 	tclsh tests/run.tcl

@@ -1,15 +1,19 @@
 package require Tcl 8.6
 
-# Shared set-up of the command benches that hold sictap_core: the RTL search in
-# Icarus and one ngspice session on the core deck, busy held high while the
-# visited codes are simulated.
+# Shared set-up of the command benches: the RTL search in Icarus and one ngspice
+# session on the bench's deck, kept for the search and the measurement.
 namespace eval core {
     variable settings
+    variable assemblies {spice/ring.spice spice/phasegen.spice spice/tailbias.spice spice/pulsegen.spice spice/sictap_core.spice}
 }
 
-proc core::start {bench} {
+# Builds the deck from the shared drivers and the bench's circuit, compiles the
+# search and opens the session. parameters are the run's fixed settings: busy
+# (1 holds en_h low while codes are visited), ring_node, ring_run (s).
+proc core::start {bench title circuit parameters} {
     global env root
     variable settings
+    variable assemblies
     foreach script {wave session search} {
         uplevel #0 [list source [file join $root scripts $script.tcl]]
     }
@@ -19,6 +23,7 @@ proc core::start {bench} {
         }
     }
     set dir $env(SIGNOFF_DIR)
+    set settings [dict merge {busy 0 ring_node ring_clk ring_run 65e-9} $parameters]
     dict set settings dir $dir
     dict set settings vdd $env(SIGNOFF_VDD)
     dict set settings vddh $env(SIGNOFF_VDDH)
@@ -32,9 +37,7 @@ proc core::start {bench} {
 
     # analog
     set deck [file join $dir $bench.sp]
-    session::deck $deck "* $bench bench on sictap_core" \
-        {spice/ring.spice spice/phasegen.spice spice/tailbias.spice spice/pulsegen.spice spice/sictap_core.spice} \
-        benches/core.cir
+    session::deck $deck "* $title" $assemblies [list benches/drivers.cir $circuit]
     dict set settings spice [session::open $deck [file join $dir ngspice.log]]
 }
 
@@ -59,26 +62,33 @@ proc core::run {parameters tstop vectors {step 10p}} {
     return [wave::read $path]
 }
 
-# Ring frequency at code with busy high: en_h stays low and the ring runs. The
-# search needs it to well under one count in 256, so the last four periods serve.
-# The run must outlast the tail's settling after wake (about 30 ns at ss_cold), or
-# the search sees the fast first cycles and ends a few codes low.
+# Ring frequency (MHz) at code, 0 for a ring that does not run. The run must outlast
+# the tail's settling after wake (about 30 ns at ss_cold), or the search sees the
+# fast first cycles and ends a few codes low, so only the last four periods count.
+# A 20 ps step moves the frequency by under 0.05% against 10 ps (tt, code 25),
+# far below the search's one count in 256.
 proc core::ring_frequency {code} {
-    set data [run [list code $code busy_level [get vdd] rise0 2n] 65n {v(ring_clk)}]
-    if {[catch {wave::frequency [dict get $data time] [dict get $data v(ring_clk)] [expr {[get vdd] / 2.0}] 4} f]} {
+    set node [get ring_node]
+    set parameters [list code $code]
+    if {[get busy]} {
+        lappend parameters busy_level [get vdd] rise0 2n
+    }
+    set data [run $parameters [get ring_run] [list v($node)] 20p]
+    if {[catch {wave::frequency [dict get $data time] [dict get $data v($node)] [expr {[get vdd] / 2.0}] 4} f]} {
         puts stderr "code $code: $f"
         return 0.0
     }
     return $f
 }
 
+# Runs the search against the ring and returns its result dict (search::run).
 proc core::search {} {
     set result [search::run [get image] core::ring_frequency]
     if {[dict get $result timeout] || ![dict get $result done]} {
         error "search ended without done: $result"
     }
     puts "searched code [dict get $result code], visited [dict get $result visited]"
-    return [dict get $result code]
+    return $result
 }
 
 # Gate outputs renamed for the measurement code.

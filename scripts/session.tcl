@@ -59,9 +59,9 @@ proc session::write {state path vectors} {
     run $state "set wr_singlescale\nset wr_vecnames\nwrdata $path $vectors"
 }
 
-# Builds a deck from signoff's header and netlist, the project's assemblies and a
-# bench circuit fragment.
-proc session::deck {path title includes fragment} {
+# Builds a deck from signoff's header and netlist, the project's assemblies and the
+# bench's circuit fragments, in order.
+proc session::deck {path title includes fragments} {
     global env
     set channel [::open $path w]
     puts $channel $title
@@ -77,9 +77,11 @@ proc session::deck {path title includes fragment} {
         }
         puts $channel ".include [file normalize $include]"
     }
-    set source [::open $fragment r]
-    puts $channel [::read $source]
-    ::close $source
+    foreach fragment $fragments {
+        set source [::open $fragment r]
+        puts $channel [::read $source]
+        ::close $source
+    }
     puts $channel ".end"
     ::close $channel
 }
