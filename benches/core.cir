@@ -1,5 +1,7 @@
 * sictap_core with its gate loads
 
+.param code=32
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}

@@ -8,8 +8,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872
 .ends
 
 * CODE
-* Bit k of code, inverted at the source and again by the driver.
-.param code=32
+* Bit k of the deck's code parameter, inverted at the source and again by the driver.
 vbit0 bit0_drive 0 {vdd*(1-(floor(code/1)-2*floor(code/2)))}
 vbit1 bit1_drive 0 {vdd*(1-(floor(code/2)-2*floor(code/4)))}
 vbit2 bit2_drive 0 {vdd*(1-(floor(code/4)-2*floor(code/8)))}

@@ -52,12 +52,13 @@ cwire_phase_p5 phase_p5 vss 4f
 cwire_phase_n5 phase_n5 vss 4f
 
 * GATE ENABLE
-* High for the pulse measurements, low from 28 ns for the gating check.
+* en_h is driven like pgate's output stage. It falls at about the latest time pgate allows, 1.1 ns after
+* the ring's p1 falls at 28.33 ns, which leaves the least time for the gating before Pb0 falls at 30 ns.
 .subckt enableinv in out vddh vss
-xn out in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xp out in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xn out in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xp out in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 .ends
-vsource_en source_en 0 pwl(0 0 28n 0 28.1n {vddh})
+vsource_en source_en 0 pwl(0 0 28.95n 0 29.05n {vddh})
 xenable source_en en_h vddh_pulse vss enableinv
 
 * SHIFTERS
@@ -80,7 +81,7 @@ cgate_dg dg vss 100f
 
 .control
 set num_threads=1
-save vddh_pulse cg1 cg2 cg3 cg4 cg5 dg vvddh_shift#branch vvddh_pulse#branch
+save vdd vddh_pulse phase_p1 en_h pb0 cg1 cg2 cg3 cg4 cg5 dg vvddh_shift#branch vvddh_pulse#branch
 tran 2p 40n
 
 let half_high = v(vddh_pulse)[0]/2
@@ -155,26 +156,50 @@ let power_pulse_mw = -1e3*current_pulse*v(vddh_pulse)[0]
 let power_vddh_mw = power_shift_mw + power_pulse_mw
 
 * GATING
-* en_h falls at 28 ns while the phases keep running.
-meas tran gated_cg1 max v(cg1) from=31n to=40n
-meas tran gated_cg2 max v(cg2) from=31n to=40n
-meas tran gated_cg3 max v(cg3) from=31n to=40n
-meas tran gated_cg4 max v(cg4) from=31n to=40n
-meas tran gated_cg5 max v(cg5) from=31n to=40n
-meas tran gated_dg min v(dg) from=31n to=40n
+* From en_h's fall, while the phases keep running, every CG must stay under 10% of VDDH and DG over 90%.
+let half_low = v(vdd)[0]/2
+let p1_fall = -1
+let enable_fall = -1
+let next_pb0_fall = -1
+meas tran p1_fall when v(phase_p1)=half_low fall=1 from=27n
+meas tran enable_fall when v(en_h)=half_high fall=1 from=26n
+meas tran next_pb0_fall when v(pb0)=half_high fall=1 from=enable_fall
+if p1_fall < 0 | enable_fall < 0 | next_pb0_fall < 0
+  let failures = failures + 1
+  echo "gating edges not found"
+end
+let enable_delay_ps = (enable_fall - p1_fall)*1e12
+let enable_lead_ps = (next_pb0_fall - enable_fall)*1e12
+meas tran gated_cg1 max v(cg1) from=enable_fall to=40n
+meas tran gated_cg2 max v(cg2) from=enable_fall to=40n
+meas tran gated_cg3 max v(cg3) from=enable_fall to=40n
+meas tran gated_cg4 max v(cg4) from=enable_fall to=40n
+meas tran gated_cg5 max v(cg5) from=enable_fall to=40n
+meas tran gated_dg min v(dg) from=enable_fall to=40n
 let gated_cg = max(max(max(gated_cg1, gated_cg2), max(gated_cg3, gated_cg4)), gated_cg5)
+let gated_cg_pct = 100*gated_cg/v(vddh_pulse)[0]
+let gated_dg_pct = 100*gated_dg/v(vddh_pulse)[0]
 let gated_ok = 0
-if gated_cg < 0.1*v(vddh_pulse)[0] & gated_dg > 0.9*v(vddh_pulse)[0]
+if gated_cg_pct < 10 & gated_dg_pct > 90
   let gated_ok = 1
 end
+
+* WORST OF THE PERIOD
+let width_min_ps = min(min(min(width1_ps, width2_ps), min(width3_ps, width4_ps)), width5_ps)
+let width_max_ps = max(max(max(width1_ps, width2_ps), max(width3_ps, width4_ps)), width5_ps)
+let s_cg_min = min(min(s_cg1_cg2_ps, s_cg2_cg3_ps), min(s_cg3_cg4_ps, s_cg4_cg5_ps))
+let s_cg_max = max(max(s_cg1_cg2_ps, s_cg2_cg3_ps), max(s_cg3_cg4_ps, s_cg4_cg5_ps))
+let s_min_ps = min(s_cg_min, min(s_cg5_dg_ps, s_dg_cg1_ps))
+let s_max_ps = max(s_cg_max, max(s_cg5_dg_ps, s_dg_cg1_ps))
 
 if failures = 0
   print width1_ps width2_ps width3_ps width4_ps width5_ps
   print overlap_cg1_cg2_ps overlap_cg2_cg3_ps overlap_cg3_cg4_ps overlap_cg4_cg5_ps overlap_cg5_dg_ps overlap_dg_cg1_ps
   print s_cg1_cg2_ps s_cg2_cg3_ps s_cg3_cg4_ps s_cg4_cg5_ps s_cg5_dg_ps s_dg_cg1_ps
+  print width_min_ps width_max_ps s_min_ps s_max_ps
   print high_pct low_pct power_shift_mw power_pulse_mw power_vddh_mw
+  print enable_delay_ps enable_lead_ps gated_cg_pct gated_dg_pct gated_ok
 end
-print gated_ok
 echo "meas_failures = $&failures"
 .endc
 .end

@@ -1,5 +1,7 @@
 * ring and tail bias for the trim search
 
+.param code=32
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # Wake-up of sictap_core from retention, with power-down entered inside CG1, CG3 and CG5.
+# The gates must be parked from en_h's fall, and the drain gate counts among the runts.
 
 set root [pwd]
 source [file join $root scripts corebench.tcl]
@@ -13,8 +14,8 @@ set periods_before_entry 14
 set entry_phases {0.04 0.21 0.38}
 
 if {[catch {
-    core::start wake
-    set code [core::search]
+    core::start wake "wake bench on sictap_core" benches/core.cir {busy 1}
+    set code [dict get [core::search] code]
     set vectors {v(cg1) v(cg2) v(cg3) v(cg4) v(cg5) v(dg)}
     set half [expr {[core::get vddh] / 2.0}]
 
@@ -38,15 +39,25 @@ if {[catch {
         incr index
     }
     set tstop [expr {$rise + $delay + 16 * $measured_period}]
-    set data [core::gates [core::run $parameters $tstop [concat $vectors v(en)]]]
+    set data [core::gates [core::run $parameters $tstop [concat $vectors v(en) v(xcore.en_h)]]]
 
-    # power-down intervals from en at VDD/2
+    # power-down intervals from en at VDD/2, each judged from en_h's fall
+    set times [dict get $data time]
+    set gate_offs [wave::edges $times [dict get $data v(xcore.en_h)] $half fall]
     set downs {}
-    set fall [lindex [dict get $data time] 0]
-    foreach crossing [wave::crossings [dict get $data time] [dict get $data v(en)] [expr {[core::get vdd] / 2.0}]] {
+    set fall [lindex $times 0]
+    foreach crossing [wave::crossings $times [dict get $data v(en)] [expr {[core::get vdd] / 2.0}]] {
         lassign $crossing time direction
         if {$direction eq "rise"} {
-            lappend downs [list $fall $time]
+            set down [list $fall $time]
+            if {$fall > [lindex $times 0]} {
+                set off [lsearch -inline -real -bisect $gate_offs $time]
+                if {$off eq "" || $off < $fall} {
+                    error "en_h did not fall in the power-down from [format %.2f [expr {1e9 * $fall}]] ns"
+                }
+                lappend down $off
+            }
+            lappend downs $down
         } else {
             set fall $time
         }

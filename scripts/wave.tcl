@@ -276,14 +276,17 @@ proc wave::pulses {data vddh {count 8} {slack 40e-12}} {
 # ---- WAKE ----
 
 # Judges a record with power-down intervals. downs is a list of {fall rise} times
-# of en at VDD/2; the record must end at least 12 periods after the last rise.
+# of en at VDD/2, each with an optional third time, en_h's fall, from which the
+# gates must be parked; without it they are judged from settle after en falls.
+# The record must end at least 12 periods after the last rise.
 # limits is a dict: width_min width_max overlap_max period period_tol runt settle.
 # Returns wake (worst time from en rising to the first CG1 rise after which every
-# period is good and in limits), runts (CG pulses narrower than runt anywhere, with
-# runt_list giving gate, start and width of each) and
-# gate_faults (power-down intervals in which a CG left 10% or DG left 90% of vddh,
-# from settle after en falls to one twelfth of a period before the first CG1 rise
-# after en rises, which leaves the release edge itself to the runt count).
+# period is good and in limits), runts (pulses cut short anywhere, with runt_list
+# giving gate, start and width of each: a CG high or a DG high narrower than runt
+# for each twelfth it should last, so under runt for a CG, 7 runt for DG high
+# and 5 runt for DG low) and gate_faults (power-down intervals in which a CG left
+# 10% or DG left 90% of vddh, up to one twelfth of a period before the first CG1
+# rise after en rises, which leaves the release edge itself to the runt count).
 proc wave::wake {data vddh downs limits {slack 40e-12}} {
     set times [gate_highs $data $vddh v high]
     set half [expr {0.5 * $vddh}]
@@ -294,11 +297,16 @@ proc wave::wake {data vddh downs limits {slack 40e-12}} {
     set quarter [expr {0.25 * $period}]
 
     set runts {}
-    foreach gate {cg1 cg2 cg3 cg4 cg5} {
-        foreach interval $high($gate) {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set dg_lows [complement $high(dg) $first $last]
+    foreach {gate intervals least} [list cg1 $high(cg1) $runt cg2 $high(cg2) $runt \
+            cg3 $high(cg3) $runt cg4 $high(cg4) $runt cg5 $high(cg5) $runt \
+            dg $high(dg) [expr {7 * $runt}] dg_low $dg_lows [expr {5 * $runt}]] {
+        foreach interval $intervals {
             lassign $interval start end
-            if {$start == [lindex $times 0] || $end == [lindex $times end]} continue
-            if {$end - $start < $runt} {
+            if {$start == $first || $end == $last} continue
+            if {$end - $start < $least} {
                 lappend runts [list $gate $start [expr {$end - $start}]]
             }
         }
@@ -308,7 +316,10 @@ proc wave::wake {data vddh downs limits {slack 40e-12}} {
     set faults 0
     set count [llength $downs]
     for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $downs $index] fall rise
+        lassign [lindex $downs $index] fall rise parked_from
+        if {$parked_from eq ""} {
+            set parked_from [expr {$fall + $settle}]
+        }
         set next_fall [expr {$index + 1 < $count ? [lindex $downs [expr {$index + 1}] 0] : [lindex $times end]}]
 
         # anchors of this run
@@ -321,8 +332,8 @@ proc wave::wake {data vddh downs limits {slack 40e-12}} {
 
         # gates parked while powered down
         if {$fall >= [lindex $times 0]} {
-            lassign [extremes_all $times v {cg1 cg2 cg3 cg4 cg5} [expr {$fall + $settle}] $parked_end] low top
-            lassign [extremes $times $v(dg) [expr {$fall + $settle}] $parked_end] dg_low dg_top
+            lassign [extremes_all $times v {cg1 cg2 cg3 cg4 cg5} $parked_from $parked_end] low top
+            lassign [extremes $times $v(dg) $parked_from $parked_end] dg_low dg_top
             if {$top > 0.1 * $vddh || $dg_low < 0.9 * $vddh} {
                 incr faults
             }

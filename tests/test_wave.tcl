@@ -190,6 +190,33 @@ test "cut pulse at entry is a runt" {
     check {$runts == 1} "runts $runts"
 }
 
+test "drain-gate dip at entry is a runt" {
+    # DG low for 100 ps, 1 ns after the last pulse of the first burst
+    set data [synth::bursts $T [list [list 35e-9 20 $even] [list 178e-9 16 $even]] 250e-9 \
+        {{dg 117e-9 117.1e-9}}]
+    set result [wave::wake $data 3.3 {{0 5e-9} {118e-9 150e-9}} $limits]
+    check {[dict get $result runts] == 1} "runts [dict get $result runt_list]"
+    check {[lindex [dict get $result runt_list] 0 0] eq "dg_low"} "runt [dict get $result runt_list]"
+}
+
+test "short drain-gate highs are runts, a full low is not" {
+    # a 1.6 ns DG low 0.3 ns after CG5 falls leaves 0.3 ns and 0.43 ns of DG high
+    set cg5_end [expr {35e-9 + 10 * $T + 4 * $T / 12 + 330e-12}]
+    set data [synth::bursts $T [list [list 35e-9 20 $even] [list 178e-9 16 $even]] 250e-9 \
+        [list [list dg [expr {$cg5_end + 0.3e-9}] [expr {$cg5_end + 1.9e-9}]]]]
+    set runts [dict get [wave::wake $data 3.3 {{0 5e-9} {118e-9 150e-9}} $limits] runt_list]
+    check {[llength $runts] == 2 && [lsort -unique [lmap runt $runts {lindex $runt 0}]] eq "dg"} "runts $runts"
+}
+
+test "gates are judged from en_h's fall when it is given" {
+    # CG2 high 1 ns after en falls: inside settle, but after en_h fell
+    set data [synth::bursts $T [list [list 35e-9 20 $even] [list 178e-9 16 $even]] 250e-9 \
+        {{cg2 119e-9 119.5e-9}}]
+    set without [dict get [wave::wake $data 3.3 {{0 5e-9} {118e-9 150e-9}} $limits] gate_faults]
+    set with [dict get [wave::wake $data 3.3 {{0 5e-9} {118e-9 150e-9 118.5e-9}} $limits] gate_faults]
+    check {$without == 0 && $with == 1} "faults $without without en_h, $with with it"
+}
+
 test "gate left high in power-down is a fault" {
     set data [synth::bursts $T [list [list 35e-9 20 $even] [list 178e-9 16 $even]] 250e-9 \
         {{dg 130e-9 131e-9}}]

@@ -87,18 +87,18 @@ T {ENABLE SHIFTER} 0 800 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 100 900 0 0 {name=xrelease_inv VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 60 900 0 0 {name=l49 lab=release}
 C {devices/lab_pin.sym} 140 900 0 0 {name=l50 lab=release_n}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 900 0 0 {name=Mpulldownx W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 900 0 0 {name=Mpulldownx W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l51 lab=release}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l52 lab=shiftx}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l54 lab=VSS}
-T {wide, a 1.62 V gate must overpower the latch} 340 840 0 0 0.2 0.2 {}
+T {wide, a 1.62 V gate must overpower the latch and the bleed at 3.6 V} 340 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 900 0 0 {name=Mpulldowny W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l55 lab=release_n}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l56 lab=shifty}
 C {devices/lab_pin.sym} 520 930 0 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 520 900 0 0 {name=l58 lab=VSS}
-T {matches the other side} 540 840 0 0 0.2 0.2 {}
+T {a weak latch side, so 4 um keeps release_n fast} 540 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 900 0 0 {name=Mlatchx W=1.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 680 900 0 0 {name=l59 lab=shifty}
 C {devices/lab_pin.sym} 720 930 0 0 {name=l60 lab=shiftx}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 920 930 0 0 {name=l64 lab=shifty}
 C {devices/lab_pin.sym} 920 870 0 0 {name=l65 lab=VDDH}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l66 lab=VDDH}
 T {weak, so shifty falls fast against it} 940 840 0 0 0.2 0.2 {}
-T {Mlatchx is the stronger pull-up, so shiftx wins when VDDH rises with VDD absent, and Mhold then holds that state without a static current.} 0 1000 0 0 0.2 0.2 {}
+T {Without VDD neither pull-down conducts, so Mbleed pulls shiftx up and Mhold then holds shifty low. en_h is therefore low whenever VDD is absent, also after VDD is lost while running. The bleed draws current only while en_h is high.} 0 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 900 0 0 {name=Mhold W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 900 0 0 {name=l67 lab=shiftx}
 C {devices/lab_pin.sym} 1120 870 0 0 {name=l68 lab=shifty}
@@ -130,3 +130,9 @@ C {devices/lab_pin.sym} 1520 930 0 0 {name=l76 lab=en_h}
 C {devices/lab_pin.sym} 1520 870 0 0 {name=l77 lab=VDDH}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l78 lab=VDDH}
 T {twice the nfet for a balanced edge} 1540 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 900 0 0 {name=Mbleed W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 900 0 0 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 1720 930 0 0 {name=l80 lab=shiftx}
+C {devices/lab_pin.sym} 1720 870 0 0 {name=l81 lab=VDDH}
+C {devices/lab_pin.sym} 1720 900 0 0 {name=l82 lab=VDDH}
+T {weak and always on, so en_h falls when VDD is lost} 1740 840 0 0 0.2 0.2 {}

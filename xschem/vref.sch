@@ -13,12 +13,12 @@ C {devices/opin.sym} -300 -300 0 0 {name=p_pbias lab=pbias}
 C {devices/iopin.sym} -300 -280 0 0 {name=p_ntail lab=ntail}
 C {devices/opin.sym} -300 -260 0 0 {name=p_ptail lab=ptail}
 T {VGS OVER R CORE} 100 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=Msense W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=Msense W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l1 lab=vx}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l3 lab=loop_out}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l4 lab=VSS}
-T {its VGS across the resistor sets the current} 140 -60 0 0 0.2 0.2 {}
+T {short on purpose, so vx rises at ss and falls at ff a little more than the ring speed does at a fixed current} 140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mload W=1.43 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=pcore}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l6 lab=VDD}
@@ -43,12 +43,12 @@ C {devices/lab_pin.sym} 920 0 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l20 lab=vx}
 T {same as Mdiode, feeds the resistor} 940 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=Rref1 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=Rref1 W=1 L=50.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l21 lab=vx}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l22 lab=rmid}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l23 lab=VSS}
 T {res_high_po, two in series} 1140 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=Rref2 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=Rref2 W=1 L=50.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l24 lab=rmid}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l26 lab=VSS}

@@ -86,4 +86,4 @@ With the release on p3 falling (9T/12), en_h reached the combiners 1.1 ns after 
 
 - The kick lasted 58 ps with dlygate4sd1_1, which delays a rising edge by only 125 ps at tt. dlygate4sd3_1 gives a 338 ps kick.
 - en_h fell 1.16 ns after its tap edge at ss_cold, because the enable shifter's fall waits for each side of its latch in turn against fully-on latch PMOS with a 1.62 V gate on g5v0d10v5 pull-downs. The latch is now asymmetric (Mlatchx 1.5/0.5, Mlatchy 0.42/0.5).
-- With VDD absent and VDDH ramped in 10 ns, en_h rises to 2.4 V at tt (benches/pgate_blk.sp, flag unpowered_ok = 0 at every corner). The hold device only keeps a state that the latch has already won, and the latch loses the power-up race. This is still open and stands in signoff/pending.
+- With VDD absent and VDDH ramped in 10 ns, en_h rose to 2.4 V at tt (benches/pgate_blk.sp, flag unpowered_ok = 0 at every corner). The hold device only keeps a state that the latch has already won, and the latch lost the power-up race. The unpowered bench (whole sictap_core, schematic) also showed that en_h stayed at 3.3 V when VDD was removed while the gates pulsed, because the latch kept its running state with both pull-downs off. An always-on bleed PMOS (W=0.42 L=4) on shiftx now makes en_h low the only stable state without VDD. It draws current only while en_h is high. The pull-down of shiftx went from 4 to 8 um, so a 1.62 V gate still overpowers the latch and the bleed at VDDH 3.6 V. Widening the other pull-down too loaded release_n and moved en_h's fall to 1.19 ns after its tap edge at ss_cold, so that side stays at 4 um. The unpowered bench (schematic) then gives en_h under 0.01% of VDDH once VDDH is up, the collection gates at most 7.3% of VDDH (during the VDDH ramp) and DG at VDDH, at the four corners. Its first version stopped with "timestep too small" on the reference's MOS capacitor as VDD began to fall, with the trapezoidal rule at every corner, and integrates with gear now.
