@@ -12,7 +12,7 @@ BLOCK ?= ring
 SEED ?= 1
 SAMPLES ?= 10
 
-.PHONY: all netlist sim mc check-scripts signoff test clean
+.PHONY: all netlist sim mc layout drc lvs pex check-scripts signoff test clean
 
 all: netlist
 
@@ -32,6 +32,12 @@ sim: netlist
 # figures and their spread.
 mc: netlist
 	tclsh scripts/targets.tcl mc "$(BLOCK)" "$(SEED)" "$(SAMPLES)" "$(CORNER)"
+
+# phasegen is not drawn yet, so these stop with the reason (signoff/pending,
+# phasegen_layout).
+layout drc lvs pex:
+	@echo "make $@: phasegen (the ring and its six shifters) is not drawn yet; layout/phasegen.tcl and signoff/phasegen.toml do not exist (signoff/pending: phasegen_layout)" >&2
+	@exit 1
 
 check-scripts:
 	tclsh tests/run.tcl

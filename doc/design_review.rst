@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. Each finding below has its failing case, its severity, the fix now in the design, and the run or test that covers it. A second reading of the plan added cases C1 to C5 at the end of the table.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. Each finding below has its failing case, its severity, the fix now in the design, and the run or test that covers it. A second reading of the plan added cases C1 to C5. A review of the landed macro, run from a clean clone at three corners and at points off them, added D1 to D10 at the end of the table.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,53 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - medium
      - One search per assertion. start must be seen low after a search began before another can begin, across power-down too.
      - Logic bench case with start held high (not built yet, pending).
+   * - D1
+     - After CG5 falls every gate stays below VDDH/2 for 40 ps at tt, 47 to 50 ps at ss_cold and 110 ps with slow devices at 85 C, so the function row fails at ss_cold.
+     - high
+     - The 3.3 V rising and falling edges are balanced through the shifter, combiners and drivers, and comb_or is sized edge by edge (doc/failures.md, drain-gate handoffs). pulsegen_blk prints every handoff.
+     - function and wake rows at every corner. pulsegen_blk at the four corners and ten crossings (doc/crossings.md).
+   * - D2
+     - Slow devices at 1.62 V, 85 C and VDDH 3.0 V give 284 ps widths, 62 ps under T/12.
+     - high
+     - Sizing at that point. The locked corners gain ss_hot.
+     - width, spread and overlap rows at ss_hot.
+   * - D3
+     - At ss_hot the search ends at code 63 and 240.6 MHz. fb spreads about 1.85 : 1.
+     - high
+     - fb's spread was measured by cause. The resistor corner dominates, and a VDD/R reference would add a supply term to this ring, so the VGS/R reference stays with a short Msense that tracks process, re-centred (doc/failures.md, trim range). The range rows hold at the four corners with about 0.6% margin, not the 244 and 256 MHz aimed at.
+     - trim rows at every corner. Trim bench at ten crossings (doc/crossings.md) and with five mismatch samples at ss_hot and ff_hot.
+   * - D4
+     - The spread under mismatch is 36.9 ps in the macro and 9.6 ps in pulsegen_blk, so most of the width sigma is the ring's own.
+     - high
+     - A study that draws one device group at a time (doc/failures.md) finds the ring's loads and the shifters dominant. Growing the loads at constant W/L costs 31 to 38% of frequency, so the stage is unchanged. Still open.
+     - spread_mismatch (pending).
+   * - D5
+     - DG at power-down entry is never judged, and comb_or's enable inverter is small against its pull-up.
+     - medium
+     - The wake bench judges all six outputs from en_h's fall and counts DG among the runts. comb_or's enable inverter is 3.0/10.
+     - wake_parked and wake_runts at every corner. pulsegen_blk's gating case (en_h at its latest) at every corner and crossing.
+   * - D6
+     - pgate's enable shifter at 1.62 V against VDDH 3.6 V may release late.
+     - medium
+     - The shifter's pull-down of shiftx is 8 um.
+     - pgate_blk and the wake bench at ss_cold_hv (doc/crossings.md).
+   * - D7
+     - en_h reaches 2.4 V when VDDH ramps without VDD.
+     - high
+     - An always-on bleed on shiftx makes en_h low the only stable state without VDD.
+     - unpowered bench (VDD absent, ramping under reset, and lost while running) with own rows unpowered_enh, unpowered_cg, unpowered_dg and unpowered_running at every corner.
+   * - D8
+     - A retained code drifts with temperature and supply, so a wake after a warm-up or an IR drop may leave the window.
+     - medium
+     - The datasheet is to give the drift from the model.
+     - Not built yet (the model and datasheet are pending).
+   * - D9
+     - CI took 52 minutes and about 340 CPU-minutes at three corners.
+     - high
+     - The command benches share one start procedure, and visited codes run with a 20 ps step, which moves the frequency by under 0.05%. The search stays on the whole core, because a separate deck would draw another mismatch sample.
+     - CI's own time line and the README's bench times.
+   * - D10
+     - The specification's make targets fail as typed or are missing.
+     - medium
+     - make sim takes a process or a corner and moves the point, make mc runs a block's bench over samples. layout, drc, lvs and pex stop with the reason until phasegen is drawn.
+     - tests/test_targets.tcl. trim and datasheet are not built yet (pending).

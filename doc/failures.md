@@ -87,3 +87,74 @@ With the release on p3 falling (9T/12), en_h reached the combiners 1.1 ns after 
 - The kick lasted 58 ps with dlygate4sd1_1, which delays a rising edge by only 125 ps at tt. dlygate4sd3_1 gives a 338 ps kick.
 - en_h fell 1.16 ns after its tap edge at ss_cold, because the enable shifter's fall waits for each side of its latch in turn against fully-on latch PMOS with a 1.62 V gate on g5v0d10v5 pull-downs. The latch is now asymmetric (Mlatchx 1.5/0.5, Mlatchy 0.42/0.5).
 - With VDD absent and VDDH ramped in 10 ns, en_h rose to 2.4 V at tt (benches/pgate_blk.sp, flag unpowered_ok = 0 at every corner). The hold device only keeps a state that the latch has already won, and the latch lost the power-up race. The unpowered bench (whole sictap_core, schematic) also showed that en_h stayed at 3.3 V when VDD was removed while the gates pulsed, because the latch kept its running state with both pull-downs off. An always-on bleed PMOS (W=0.42 L=4) on shiftx now makes en_h low the only stable state without VDD. It draws current only while en_h is high. The pull-down of shiftx went from 4 to 8 um, so a 1.62 V gate still overpowers the latch and the bleed at VDDH 3.6 V. Widening the other pull-down too loaded release_n and moved en_h's fall to 1.19 ns after its tap edge at ss_cold, so that side stays at 4 um. The unpowered bench (schematic) then gives en_h under 0.01% of VDDH once VDDH is up, the collection gates at most 7.3% of VDDH (during the VDDH ramp) and DG at VDDH, at the four corners. Its first version stopped with "timestep too small" on the reference's MOS capacitor as VDD began to fall, with the trapezoidal rule at every corner, and integrates with gear now.
+
+## Pulse width and handoffs at slow and hot
+
+With slow devices at 1.62 V, 85 C and VDDH 3.0 V the CG widths were 279 ps, and every gate stayed under mid-swing for 93 ps after CG5 fell (benches/pulsegen_blk.sp, schematic). The CG rise runs through outp, the NAND's series NMOS and the driver's rising stages, and it slowed by 134 ps from ss_cold to ss_hot. The CG fall through mid, outn, the NAND PMOS and the driver's falling stages slowed by only 83 ps. Once the pulse was short, the driver's inner nodes no longer reached the rails, and the width collapsed further.
+
+The hot-sensitive edges of the rise path were sped up (Moutpp 3.6, NAND NMOS 6.0, driver Mn1 4.0) and the fall path rebalanced (Mmidp 1.05, NAND PMOS 6.0, Mp2 16.4, Mp3 22.6, Mn3 14.9). s is now +8.2 ps at ss_cold and -7.1 ps at ss_hot, and the widths are 326 to 342 ps at the four corners (pulsegen_blk). No sizing tried brought the cold-to-hot difference in s under 13 ps, so the handoffs are centred on it. outp and outn of the shifter now cross at 69% of VDDH, 82 ps apart at tt (lvlshift_blk), because the edges are balanced through the whole chain rather than at the shifter outputs.
+
+## Drain-gate handoffs
+
+DG rose 23 ps after CG5 fell at tt and 93 ps after it at ss_hot. The DG rise went through one 3.5 um NMOS while the 11 um Mpa was still turning off, and the DG fall through three series PMOS was the most temperature-sensitive edge in the block. comb_or now has Mna 6.0 and Mpa 8.5, Mpb 13.5 and Mnb 1.0, so both pins keep comb_and's 14.5 um of gate, and the static Mpen is 90 um. CG5-DG now lies between -7.3 and +6.1 ps and DG-CG1 between -8.4 and +7.8 ps at the four corners (pulsegen_blk).
+
+## Drain gate at power-down entry
+
+Behind the old enable inverter (0.42/0.84) the 90 um Mpen turned off too slowly, and DG fell to 53% of VDDH when Pb0 fell at ff with VDDH 3.0 V and 85 C. pulsegen_blk now drops en_h through a copy of pgate's output stage 1.0 to 1.1 ns after p1 falls, the latest that pgate gives, and checks from that edge that every CG stays under 10% and DG over 90% of VDDH. With the enable inverter at 3.0/10 and Mnen at 3.0, DG holds at 99.99% at every corner and crossing, and still holds with en_h 0.4 ns later.
+
+## Trim range at slow devices, 85 C and high resistors
+
+At ss_hot the search ran to code 63 with the ring at 240.8 MHz, while ff_hot started at 235.5 MHz at code 0. One cause at a time was varied from tt in a deck of ring and tail bias:
+
+| Cause | Points | Tail current at code 0 | f(0) |
+|---|---|---|---|
+| Process | ss / ff | 1990 / 1819 uA | 201.0 / 206.3 MHz (1.03 : 1) |
+| Passives | high / low | 1662 / 2242 uA | 171.3 / 243.5 MHz (1.42 : 1) |
+| Supply | 1.62 / 1.98 V | 1817 / 1962 uA | 197.5 / 198.0 MHz (1.00 : 1) |
+| Temperature | -20 / 85 C | 1994 / 1765 uA | 202.3 / 198.3 MHz (1.02 : 1) |
+
+The VGS/R core already cancels process, supply and temperature. The spread comes from res_high_po's corner, because the current goes as R^-1.25. A reference current proportional to VDD/R was built and not kept. At a fixed current this ring's f(0) does not change with VDD, so VDD/R would add a supply term of about 1.22 : 1 (predicted from operating-point currents) and lose the process tracking of VGS. Its transients at ss_hot and ff_hot also left vx stuck near 1.4 V.
+
+Msense instead became W=0.42 L=0.5 (was W=1 L=2). Its VGS now rises at ss and falls at ff by a little more than the ring's speed moves at a fixed current, and the resistor units went from L=57 to L=50.5 to re-centre the window. Over the four corners f(0) now spans 171.8 to 248.4 MHz (was 155.4 to 235.5), and every range row is met, with f(63) = 251.7 MHz at ss_hot and f(0) = 248.4 MHz at ff_hot (trim bench, schematic). The margins are about 0.6% each, well short of the 244 and 256 MHz that would leave room for a search residual. The top of the range at ss_hot is set by the ring, not the bias: from code 62 to 63 the frequency rises 0.29%, about half the current step, because the stage runs out of headroom at 1.62 V and 85 C. At the ff_cold crossing the step at code 0 is 1.77%.
+
+## Width spread under mismatch, by device group
+
+Mismatch was drawn in one device group at a time with benches/ring_blk.sp at tt (tailbias and phasegen at code 23, pulsegen with its 100 fF loads, 10 samples, seed 1). A study copy of the kit's device subcircuits, kept out of the project, let each instance switch its own draw, and every group took exactly the values it has in the full sample (all groups drawn reproduced the full samples). sigma is the rms deviation of the five intervals t(Pbk fall) - t(P(k-1) rise) from their mean in each sample.
+
+| Group | sigma (ps) | Worst interval spread (ps) | Worst CG width spread (ps) |
+|---|---|---|---|
+| every device | 7.20 | 25.0 | 35.3 |
+| ring tails | 0.61 | 2.3 | 2.9 |
+| ring headers | 2.24 | 8.8 | 11.0 |
+| pairs and loads | 5.12 | 20.5 | 26.0 |
+| pairs only | 1.75 | 7.8 | 9.7 |
+| loads only | 4.77 | 20.1 | 25.1 |
+| clamps, kick, enable, tap buffers | 0.19 | 0.8 | 1.0 |
+| tail bias (vref, dacunit) | 0.01 | 0.04 | 0.09 |
+| shifters | 3.61 | 15.4 | 19.7 |
+| combiners and drivers | 0.07 | 0.3 | 9.7 |
+
+The cross-coupled loads (W=2 L=0.15) carry about half of the variance and the shifters most of the rest. The tail bias moves every stage together, so it shifts the frequency at a fixed code (12 MHz sigma) and leaves the spread alone.
+
+Growing the ring's devices at constant W/L cost more frequency than it bought in matching (ring_blk at tt, schematic):
+- A header at 48/0.6 slowed the ring by 19%.
+- Loads at 3/0.225 slowed it by 31%, and loads at 4/0.15 by 38%.
+- Two 44/0.3 headers in series held tt within 0.4%, but moved ss_hot by -2.3% and ff_hot by +4.9%, delayed ptail's settling by about 15 ns, and cut the header group's sigma only from 2.24 to 1.93 ps.
+
+The stage is therefore unchanged. The loads cannot grow without more current or another load structure, which would move the trim range as well.
+
+## Tail-bias mismatch at a fixed code
+
+The tail bias moves the ring frequency at a fixed code by about 12 MHz sigma at tt. With five seeded samples of the trim bench this fails trim_range_high at ss_hot in three samples (f(63) down to 247.1 MHz) and trim_range_low at ff_hot in one (f(0) = 252.8 MHz), while the searched frequency stays inside 247.1 to 252.8 MHz. Each device's share was estimated on the ring and tail-bias deck by shifting its threshold by the kit's own sigma, one device at a time:
+
+| Device | Size | Share at tt, code 32 (MHz, 1 sigma) |
+|---|---|---|
+| Mfeed | 5.7/0.5 | 6.7 |
+| Msense | 0.42/0.5 | 5.2 |
+| XMptail | 6/0.3 | 4.7 |
+| XMpsink | 1.5/0.5 | 3.6 |
+| XMntail | 3/0.5 | 3.1 |
+| Mpdiode, Mcopy, Mload, Mbase | | 2.1 to 2.9 each |
+| root sum of squares | | 12.1 (3.8%) |
+
+No single device dominates, so halving the spread needs every stage of the chain larger, and the ntail and ptail diodes can only grow with more current because their L must match the ring's tails and headers. A first attempt at three times the DAC current and four times the reference's area moved the nominal range by 3 to 10%, because the 0.84 um units and the narrow mirror fingers do not keep their current ratio when the width or the finger count changes. It was not kept. A resize must keep every finger's width and be checked against the nominal range before the mismatch runs.
