@@ -5,7 +5,7 @@ set root [pwd]
 source [file join $root scripts corebench.tcl]
 
 if {[catch {
-    core::start pulses "pulses bench on sictap_core" benches/core.cir {busy 1}
+    core::start pulses "pulses bench on sictap_core" benches/core.cir 1
     set code [dict get [core::search] code]
     set data [core::run [list code $code busy_level 0 rise0 2n] 90n \
         {v(cg1) v(cg2) v(cg3) v(cg4) v(cg5) v(dg) i(vvdd) i(vvddh)}]

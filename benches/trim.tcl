@@ -6,7 +6,7 @@ set root [pwd]
 source [file join $root scripts corebench.tcl]
 
 if {[catch {
-    core::start trim "trim search on transistors" benches/trim.cir {busy 0}
+    core::start trim "trim search on transistors" benches/trim.cir 0
     set result [core::search]
     set code [dict get $result code]
     set measured [dict get $result frequencies]

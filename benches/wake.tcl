@@ -14,7 +14,7 @@ set periods_before_entry 14
 set entry_phases {0.04 0.21 0.38}
 
 if {[catch {
-    core::start wake "wake bench on sictap_core" benches/core.cir {busy 1}
+    core::start wake "wake bench on sictap_core" benches/core.cir 1
     set code [dict get [core::search] code]
     set vectors {v(cg1) v(cg2) v(cg3) v(cg4) v(cg5) v(dg)}
     set half [expr {[core::get vddh] / 2.0}]

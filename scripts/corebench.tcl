@@ -8,9 +8,9 @@ namespace eval core {
 }
 
 # Builds the deck from the shared drivers and the bench's circuit, compiles the
-# search and opens the session. parameters are the run's fixed settings: busy
-# (1 holds en_h low while codes are visited), ring_node, ring_run (s).
-proc core::start {bench title circuit parameters} {
+# search and opens the session. busy 1 holds en_h low while codes are visited,
+# for circuits that hold pgate.
+proc core::start {bench title circuit busy} {
     global env root
     variable settings
     variable assemblies
@@ -23,8 +23,7 @@ proc core::start {bench title circuit parameters} {
         }
     }
     set dir $env(SIGNOFF_DIR)
-    set settings [dict merge {busy 0 ring_node ring_clk ring_run 65e-9} $parameters]
-    dict set settings dir $dir
+    set settings [dict create busy $busy dir $dir]
     dict set settings vdd $env(SIGNOFF_VDD)
     dict set settings vddh $env(SIGNOFF_VDDH)
 
@@ -68,13 +67,12 @@ proc core::run {parameters tstop vectors {step 10p}} {
 # A 20 ps step moves the frequency by under 0.05% against 10 ps (tt, code 25),
 # far below the search's one count in 256.
 proc core::ring_frequency {code} {
-    set node [get ring_node]
     set parameters [list code $code]
     if {[get busy]} {
         lappend parameters busy_level [get vdd] rise0 2n
     }
-    set data [run $parameters [get ring_run] [list v($node)] 20p]
-    if {[catch {wave::frequency [dict get $data time] [dict get $data v($node)] [expr {[get vdd] / 2.0}] 4} f]} {
+    set data [run $parameters 65n {v(ring_clk)} 20p]
+    if {[catch {wave::frequency [dict get $data time] [dict get $data v(ring_clk)] [expr {[get vdd] / 2.0}] 4} f]} {
         puts stderr "code $code: $f"
         return 0.0
     }

@@ -281,12 +281,12 @@ proc wave::pulses {data vddh {count 8} {slack 40e-12}} {
 # The record must end at least 12 periods after the last rise.
 # limits is a dict: width_min width_max overlap_max period period_tol runt settle.
 # Returns wake (worst time from en rising to the first CG1 rise after which every
-# period is good and in limits), runts (pulses cut short anywhere, with runt_list
-# giving gate, start and width of each: a CG high or a DG high narrower than runt
-# for each twelfth it should last, so under runt for a CG, 7 runt for DG high
-# and 5 runt for DG low) and gate_faults (power-down intervals in which a CG left
-# 10% or DG left 90% of vddh, up to one twelfth of a period before the first CG1
-# rise after en rises, which leaves the release edge itself to the runt count).
+# period is good and in limits), runts and gate_faults. A runt is a pulse cut short
+# anywhere: a CG high under runt, a DG high under 7 runt or a DG low under 5 runt,
+# each listed in runt_list with gate (dg_low for a DG low), start and width.
+# gate_faults counts power-down intervals in which a CG left 10% or DG left 90% of
+# vddh, up to one twelfth of a period before the first CG1 rise after en rises,
+# which leaves the release edge itself to the runt count.
 proc wave::wake {data vddh downs limits {slack 40e-12}} {
     set times [gate_highs $data $vddh v high]
     set half [expr {0.5 * $vddh}]
