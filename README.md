@@ -15,7 +15,7 @@ Sictap is a pixel-local gate-driver hard macro for a stacked burst-mode image se
 
 ## Results
 
-The last whole run of `signoff run signoff/sictap.toml` was CI's, on a clean clone of commit c0242b0 with an empty HOME (8 cores). Every figure is from the schematic with estimated wire loads, because no layout is drawn yet. It ended SIGNOFF OPEN: every row that is not met, and every part not built yet, stands in signoff/pending.
+The last whole run of `signoff run signoff/sictap.toml` was CI's, on a clean clone of commit ee31320 with an empty HOME (8 cores). Every figure is from the schematic with estimated wire loads, because no layout is drawn yet. It ended SIGNOFF OPEN: every row that is not met, and every part not built yet, stands in signoff/pending.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -112,18 +112,18 @@ The command benches share scripts/corebench.tcl. Each holds one ngspice session 
 
 benches/blocks.toml includes the macro's configuration and adds the block benches (ring_blk, pulsegen_blk, lvlshift_blk, pgate_blk, ringcode, fi) and the crossing corners, for `make sim`, `make mc` and the crossings. CI does not run it.
 
-Bench times from CI's own run on a clean clone of c0242b0 (8 cores), each run on one thread, so wall time is CPU time. They are taken from the file times of each run folder by scripts/benchtimes.tcl.
+Bench times from CI's own run on a clean clone of ee31320 (8 cores), each run on one thread, so wall time is CPU time. They are taken from the file times of each run folder by scripts/benchtimes.tcl.
 
 | Bench | Runs | CPU time, all runs | Longest run |
 |---|---|---|---|
-| trim | 4 | 9.6 min | 2.5 min |
-| dac | 24 | 2.7 min | 0.1 min |
-| pulses | 14 | 64.3 min | 5.1 min |
-| wake | 4 | 43.2 min | 11.2 min |
-| standby | 1 | 4.3 min | 4.3 min |
-| startup | 4 | 15.2 min | 4.1 min |
+| trim | 4 | 9.8 min | 2.6 min |
+| dac | 24 | 2.5 min | 0.1 min |
+| pulses | 14 | 69.9 min | 6.0 min |
+| wake | 4 | 41.8 min | 10.7 min |
+| standby | 1 | 4.0 min | 4.0 min |
+| startup | 4 | 16.2 min | 4.2 min |
 | stability | 4 | 0.1 min | 0.0 min |
-| unpowered | 4 | 7.3 min | 1.9 min |
-| all benches | | 146.7 min | |
+| unpowered | 4 | 7.9 min | 2.0 min |
+| all benches | | 152.3 min | |
 
-The planted fault (the bleed's gate on VDDH, tests/faults/pgate_bleed_off.patch) reruns the unpowered bench at the four corners, another 6.7 CPU-minutes. That CI run (`.ci/run`) took 22.9 minutes in all, about 155 CPU-minutes, and prints its own time on its last line. The longest single run, a wake run of 11.2 minutes, sets the floor on any number of cores. On 2 cores the same work would take about 80 minutes.
+The planted fault (the bleed's gate on VDDH, tests/faults/pgate_bleed_off.patch) reruns the unpowered bench at the four corners, another 6.5 CPU-minutes. That CI run (`.ci/run`) took 23.1 minutes in all, about 160 CPU-minutes, and prints its own time on its last line. The longest single run, a wake run of 10.7 minutes, sets the floor on any number of cores. On 2 cores the same work would take about 80 minutes.
