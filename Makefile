@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -25,30 +26,41 @@ build/xschem/%.spice: xschem/%.sch
 
 # The whole macro at one point: the pulses bench, search included. CORNER is a
 # process (tt, ss, ff) or a corner's name; VDD, VDDH and TEMP move the point.
-sim: netlist
+sim: netlist layout
 	tclsh scripts/targets.tcl sim "$(CORNER)" "$(VDD)" "$(VDDH)" "$(TEMP)"
 
 # One block's bench over mismatch samples drawn from SEED, with each sample's
 # figures and their spread.
-mc: netlist
+mc: netlist layout
 	tclsh scripts/targets.tcl mc "$(BLOCK)" "$(SEED)" "$(SAMPLES)" "$(CORNER)"
 
-# phasegen is not drawn yet, so these stop with the reason (signoff/pending,
-# phasegen_layout).
-layout drc lvs pex:
-	@echo "make $@: phasegen (the ring and its six shifters) is not drawn yet; layout/phasegen.tcl and signoff/phasegen.toml do not exist (signoff/pending: phasegen_layout)" >&2
-	@exit 1
+# phasegen (the ring and its six shifters) drawn by Magic, then signoff's checks of
+# the drawn core alone.
+layout: build/layout/phasegen.mag
+
+build/layout/phasegen.mag: layout/phasegen.tcl layout/stage.tcl layout/lvlshift.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/phasegen.tcl > magic.log 2>&1 </dev/null
+	@grep -q "^phasegen bounding box" $(@D)/magic.log || { tail -20 $(@D)/magic.log; echo "Magic did not finish phasegen"; exit 1; }
+	@grep "^phasegen bounding box" $(@D)/magic.log
+
+# The layout picture in doc/ is made from the GDS that Magic writes beside the cell.
+doc/phasegen.png: build/layout/phasegen.mag scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/phasegen.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
+
+drc lvs pex: netlist layout
+	signoff run signoff/phasegen.toml --only $@
 
 check-scripts:
 	tclsh tests/run.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
-test: netlist check-scripts signoff
+test: netlist layout check-scripts signoff
 
 clean:
 	rm -rf build

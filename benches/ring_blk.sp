@@ -24,8 +24,6 @@ xenable vss en_h vddh vss enableinv
 
 * DEVICE UNDER TEST
 .include spice/tailbias.spice
-.include spice/ring.spice
-.include spice/phasegen.spice
 .include spice/pulsegen.spice
 xbias vdd vss en_b vss c0 c1 c2 c3 c4 c5 ntail ptail tailbias
 xphase vdd vddh vss ntail ptail en_b kick P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 Pb5 ring_clk tap1 phasegen

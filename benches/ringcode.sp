@@ -43,6 +43,7 @@ xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk
 * Each tap drives one level shifter input, a 1.8 V device of about 2 fF.
 .subckt shifterload in vss
 xgate vss in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+cwire in vss 4f
 .ends
 xload_p0 p0 vss shifterload
 xload_p1 p1 vss shifterload

@@ -56,9 +56,7 @@ cdrain dg vss 100f
 cload_clk ring_clk vss 5f
 
 .include spice/sictap_core.spice
-.include spice/phasegen.spice
 .include spice/pulsegen.spice
-.include spice/ring.spice
 .include spice/tailbias.spice
 
 .control

@@ -43,6 +43,7 @@ xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk
 cclk ring_clk vss 4f
 .subckt shifterload in vss
 xgate vss in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+cwire in vss 4f
 .ends
 xload_p0 p0 vss shifterload
 xload_p1 p1 vss shifterload

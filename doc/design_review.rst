@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - In one row, DG's inputs leave shifters about 100 µm apart, which adds 40 to 80 ps to one DG edge. The crossover cannot match the other links.
      - high
      - Folded ring, stages 0 1 2 over 5 4 3, each shifter beside its stage.
-     - Estimated wire loads in ring, phasegen and sictap_core. Extracted overlap rows once phasegen is drawn (not drawn yet, pending).
+     - phasegen drawn and extracted (layout/phasegen.tcl). Pb0 and P5 leave the same end of the core. Overlap rows on the extracted core at every corner. The wires from the core to the combiners are still estimated in sictap_core.
    * - R5
      - The unstarved PMOS share of each stage delay compresses the trim range, and the reference moves with its resistor corner. At the crossings fb leaves the 135 to 244 MHz window.
      - high
@@ -130,5 +130,5 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - D10
      - The specification's make targets fail as typed or are missing.
      - medium
-     - make sim takes a process or a corner and moves the point, make mc runs a block's bench over samples. layout, drc, lvs and pex stop with the reason until phasegen is drawn.
+     - make sim takes a process or a corner and moves the point, make mc runs a block's bench over samples. make layout draws phasegen in Magic, and make drc lvs pex run signoff's checks of signoff/phasegen.toml.
      - tests/test_targets.tcl. trim and datasheet are not built yet (pending).

@@ -4,7 +4,7 @@ package require Tcl 8.6
 # session on the bench's deck, kept for the search and the measurement.
 namespace eval core {
     variable settings
-    variable assemblies {spice/ring.spice spice/phasegen.spice spice/tailbias.spice spice/pulsegen.spice spice/sictap_core.spice}
+    variable assemblies {spice/tailbias.spice spice/pulsegen.spice spice/sictap_core.spice}
 }
 
 # Builds the deck from the shared drivers and the bench's circuit, compiles the

@@ -11,19 +11,4 @@ xshift2 VDD VDDH VSS tap_p2 tap_n2 P2 Pb2 lvlshift
 xshift3 VDD VDDH VSS tap_p3 tap_n3 P3 Pb3 lvlshift
 xshift4 VDD VDDH VSS tap_p4 tap_n4 P4 Pb4 lvlshift
 xshift5 VDD VDDH VSS tap_p5 tap_n5 P5 Pb5 lvlshift
-
-* ESTIMATED WIRE LOADS
-* Each shifter output runs about 20 um of metal 2 to its combiner input.
-cwire_P0 P0 VSS 3f
-cwire_P1 P1 VSS 3f
-cwire_P2 P2 VSS 3f
-cwire_P3 P3 VSS 3f
-cwire_P4 P4 VSS 3f
-cwire_P5 P5 VSS 3f
-cwire_Pb0 Pb0 VSS 3f
-cwire_Pb1 Pb1 VSS 3f
-cwire_Pb2 Pb2 VSS 3f
-cwire_Pb3 Pb3 VSS 3f
-cwire_Pb4 Pb4 VSS 3f
-cwire_Pb5 Pb5 VSS 3f
 .ends

@@ -25,32 +25,4 @@ xbuffer_n2 VDD VSS n2 spare_n2 tapbuf
 xbuffer_n3 VDD VSS n3 spare_n3 tapbuf
 xbuffer_n4 VDD VSS n4 spare_n4 tapbuf
 xbuffer_n5 VDD VSS n5 spare_n5 tapbuf
-
-* Spare buffer outputs carry what ring_clk and tap1 see outside: one logic input and its wire.
-cspare_p2 spare_p2 VSS 4f
-cspare_p3 spare_p3 VSS 4f
-cspare_p4 spare_p4 VSS 4f
-cspare_p5 spare_p5 VSS 4f
-cspare_n0 spare_n0 VSS 4f
-cspare_n1 spare_n1 VSS 4f
-cspare_n2 spare_n2 VSS 4f
-cspare_n3 spare_n3 VSS 4f
-cspare_n4 spare_n4 VSS 4f
-cspare_n5 spare_n5 VSS 4f
-
-* ESTIMATED WIRE LOADS
-* Folded placement, so every link and the crossover is one stage pitch (about 20 um of metal 2)
-* plus the equal run to its shifter (about 5 um).
-cwire_p0 p0 VSS 4f
-cwire_p1 p1 VSS 4f
-cwire_p2 p2 VSS 4f
-cwire_p3 p3 VSS 4f
-cwire_p4 p4 VSS 4f
-cwire_p5 p5 VSS 4f
-cwire_n0 n0 VSS 4f
-cwire_n1 n1 VSS 4f
-cwire_n2 n2 VSS 4f
-cwire_n3 n3 VSS 4f
-cwire_n4 n4 VSS 4f
-cwire_n5 n5 VSS 4f
 .ends

@@ -6,13 +6,25 @@ xphase VDD VDDH VSS ntail ptail en_b kick P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 
 xpulse VDDH VSS en_h P0 P1 P2 P3 P4 P5 Pb0 Pb1 Pb2 Pb3 Pb4 Pb5 cg1 cg2 cg3 cg4 cg5 dg pulsegen
 
 * ESTIMATED WIRE LOADS
-* pgate sits at the stage 0 end of the folded ring. en_b runs the length of both
-* rows and the bias (about 80 um), en_h along the six combiners (about 60 um),
-* the tail lines over the twelve stage tails (about 60 um each).
-cwire_en_b en_b VSS 12f
+* Only the wires outside the drawn core. pgate sits at the stage 0 end of the core,
+* en_b runs from it to the core and the bias (about 30 um), en_h along the six
+* combiners (about 60 um). The tail lines to the core are in tailbias.
+cwire_en_b en_b VSS 4f
 cwire_kick kick VSS 2f
 cwire_en_h en_h VSS 9f
 cwire_tap1 tap1 VSS 3f
-cwire_ntail ntail VSS 9f
-cwire_ptail ptail VSS 9f
+
+* Each shifter output runs about 20 um of metal 2 to its combiner input.
+cwire_P0 P0 VSS 3f
+cwire_P1 P1 VSS 3f
+cwire_P2 P2 VSS 3f
+cwire_P3 P3 VSS 3f
+cwire_P4 P4 VSS 3f
+cwire_P5 P5 VSS 3f
+cwire_Pb0 Pb0 VSS 3f
+cwire_Pb1 Pb1 VSS 3f
+cwire_Pb2 Pb2 VSS 3f
+cwire_Pb3 Pb3 VSS 3f
+cwire_Pb4 Pb4 VSS 3f
+cwire_Pb5 Pb5 VSS 3f
 .ends

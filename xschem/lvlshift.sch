@@ -70,12 +70,12 @@ C {devices/lab_pin.sym} 120 720 0 0 {name=l34 lab=mid}
 C {devices/lab_pin.sym} 120 780 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 120 750 0 0 {name=l36 lab=VSS}
 T {W=0.55, light load on latch_n} 140 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 750 0 0 {name=Mmidp W=1.05 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 750 0 0 {name=Mmidp W=1.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l37 lab=latch_n}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l38 lab=VDDH}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l39 lab=mid}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l40 lab=VDDH}
-T {W=1.05 sets the Pb fall against the P rise} 340 690 0 0 0.2 0.2 {}
+T {W=1.5 sets the Pb fall against the P rise, with the drawn mid node} 340 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 750 0 0 {name=Moutnn W=2.55 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l41 lab=mid}
 C {devices/lab_pin.sym} 520 720 0 0 {name=l42 lab=outn}

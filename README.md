@@ -15,49 +15,46 @@ Sictap is a pixel-local gate-driver hard macro for a stacked burst-mode image se
 
 ## Results
 
-The last whole run of `signoff run signoff/sictap.toml` was CI's, on a clean clone of commit ee31320 with an empty HOME (8 cores). Every figure is from the schematic with estimated wire loads, because no layout is drawn yet. It ended SIGNOFF OPEN: every row that is not met, and every part not built yet, stands in signoff/pending.
+The figures below are from a whole run of `signoff run signoff/sictap.toml` and `signoff run signoff/phasegen.toml` on this tree before it was committed (8 cores). In every bench that holds phasegen (trim, pulses, wake, standby, unpowered) phasegen is the extracted layout (capacitance only) and the tail bias, pgate, the combiners and the drivers are schematic, marked "extracted core" below. signoff's own table says "on the schematic" for these rows, because part of each circuit is schematic. The benches that hold the ring alone (startup, dac, stability) are schematic with estimated wire loads. Both runs end SIGNOFF OPEN: every row that is not met, and every part not built yet, stands in signoff/pending.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Ring frequency with the searched code | at least 243.75, at most 256.25 MHz | 248.34 MHz | tt | schematic |
-| Largest frequency step between adjacent codes at the searched code | at most 1.5 % | 1.428 % | ff_hot | schematic |
-| Frequency at code 0 (250 MHz lies inside the range) | at most 250 MHz | 248.42 MHz | ff_hot | schematic |
-| Frequency at code 63 (250 MHz lies inside the range) | at least 250 MHz | 251.72 MHz | ss_hot | schematic |
-| Smallest tail-current step over all 63 code steps | at least 0 % | 0.53091 % | ff_hot | schematic |
-| Smallest tail-current step, fixed-seed mismatch | at least 0 % | 0.40431 % | tt sample 3 | schematic |
-| Main function at typical: periods with the right sequence, of the last 8 | at least 8 | 8 | tt | schematic |
-| Main function at every corner: periods with the right sequence, of the last 8 | at least 8 | 8 | tt | schematic |
-| Collection-gate pulse width at 50% of the gate swing, each gate | at least 293, at most 373 ps | 319.3 ps | ss_hot | schematic |
-| Spread of width across the five collection gates | at most 25 ps | 0.1 ps | tt | schematic |
-| Spread of width across the five collection gates, fixed-seed mismatch | at most 25 ps | 27.3 ps (missed) | tt sample 7 | schematic |
-| Time both gates of an adjacent pair (drain included) are above 50% of the gate swing | at most 30 ps | 7.4 ps | ff_hot | schematic |
-| Active power from both supplies with all six loads | at most 10 mW | 8.802 mW | tt | schematic |
-| Enable to the first of the in-specification pulses, code from retention | at most 40 ns | 35.07 ns | ss_cold | schematic |
-| Power-down current from both supplies, retention kept | at most 2 uA | 0.60174 uA | ff_hot | schematic |
+| Ring frequency with the searched code | 243.75 to 256.25 MHz | 186.5 MHz (missed), 191.5 at ss_cold, 249.8 at tt, 249.7 at ff_hot | ss_hot | extracted core |
+| Largest frequency step between adjacent codes at the searched code | at most 1.5 % | 0.844 % | ff_hot | extracted core |
+| Frequency at code 0 | at most 250 MHz | 178.6 MHz | ff_hot | extracted core |
+| Frequency at code 63 | at least 250 MHz | 186.5 MHz (missed), 191.5 at ss_cold | ss_hot | extracted core |
+| Smallest tail-current step over all 63 code steps | at least 0 % | 0.531 % | ff_hot | schematic |
+| Smallest tail-current step, fixed-seed mismatch | at least 0 % | 0.404 % | tt sample 3 | schematic |
+| Main function at typical | at least 8 of 8 | 8 | tt | extracted core |
+| Main function at every corner | at least 8 of 8 | 8 at tt, ss_cold and ff_hot, not measured at ss_hot (the pulses bench stops with 9 CG1 pulses at 186 MHz) | ss_hot | extracted core |
+| Collection-gate pulse width, each gate | 293 to 373 ps | 436 to 454 ps at ss_cold (missed), 332 to 346 at tt, 337 to 350 at ff_hot, not measured at ss_hot | ss_cold | extracted core |
+| Spread of width across the five collection gates | at most 25 ps | 17.4 ps, not measured at ss_hot | ss_cold | extracted core |
+| Spread of width, fixed-seed mismatch | at most 25 ps | 33.2 ps (missed) | tt sample 1 | extracted core |
+| Overlap of adjacent gates (drain included) | at most 30 ps | 10.7 ps, not measured at ss_hot | ff_hot | extracted core |
+| Active power from both supplies with all six loads | at most 10 mW | 9.628 mW | tt | extracted core |
+| Enable to the first in-specification pulses, code from retention | at most 40 ns | no such pulse at ss_cold (missed), 29.7 ns at tt, 26.6 at ff_hot, not measured at ss_hot | ss_cold | extracted core |
+| Power-down current, retention kept | at most 2 uA | 0.603 uA | ff_hot | extracted core |
 | Enable to oscillation, ring forced into its latched state | at most 40 ns | 33.39 ns | ss_cold | schematic |
-| Enable to the self-biased reference within 2% of its final current | at most 40 ns | 27.552 ns | ss_hot | schematic |
-| Phase margin of the self-biased reference's loop | at least 45 deg | 75.108 deg | ss_cold | schematic |
-| Real-number model against the transistors on the trimmed frequency | at most 1 % | not built |  |  |
-| Self-checking trim bench around the model: failed checks | at most 0 | not built |  |  |
-| Self-checking trim bench around the model: cases run | at least 2 | not built |  |  |
-| Output bits unknown after reset, Icarus | at most 0 | not built |  |  |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | not built |  |  |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | not built |  |  |
-| Violations left by the detailed router | at most 0 | not built |  |  |
-| Ring frequency in the 400 MHz range, searched code | at least 390, at most 410 MHz | not built (stretch) |  |  |
-| Collection-gate pulse width in the 400 MHz range | at least 168, at most 248 ps | not built (stretch) |  |  |
-| Gate pulses cut short around power-down entry and release: a CG under 293 ps, DG low under 5 x 293 ps or high under 7 x 293 ps | at most 0 | 0 | tt | schematic |
-| Power-down intervals in which a collection gate left low or the drain gate left high, judged from en_h's fall | at most 0 | 0 | tt | schematic |
-| en_h after rst_n with en low and pgate's storage set to running | at most 0.3 V | 1.3588e-08 V | ff_hot | schematic |
-| Supply current after rst_n with en low and pgate's storage set to running | at most 2 uA | 0.65247 uA | ff_hot | schematic |
-| en_h with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at most 10 % | 0.0069145 % | ss_hot | schematic |
-| Highest collection gate with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at most 10 % | 7.53 % | ss_cold | schematic |
-| Lowest drain gate with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at least 90 % | 100 % | tt | schematic |
-| en_h just before VDD is lost in the unpowered bench, in percent of VDDH (the case ran) | at least 90 % | 99.993 % | tt | schematic |
+| Enable to the self-biased reference within 2% | at most 40 ns | 27.55 ns | ss_hot | schematic |
+| Phase margin of the self-biased reference's loop | at least 45 deg | 75.1 deg | ss_cold | schematic |
+| Real-number model against the transistors | at most 1 % | not built | | |
+| Trim bench around the model: failed checks, cases run | 0, at least 2 | not built | | |
+| Output bits unknown after reset | 0 | not built | | |
+| Flow setup and hold slack, route violations | at least 0 ns, 0 | not built | | |
+| 400 MHz range: frequency and width | 390 to 410 MHz, 168 to 248 ps | not built (stretch) | | |
+| Pulses cut short around power-down entry and release | 0 | 0 at tt, ss_cold and ff_hot, not measured at ss_hot | ss_hot | extracted core |
+| Power-down intervals with a gate left out of its parked level | 0 | 0 at tt, ss_cold and ff_hot, not measured at ss_hot | ss_hot | extracted core |
+| en_h after rst_n with pgate's storage set to running | at most 0.3 V | 1.4e-8 V | ff_hot | schematic |
+| Supply current after rst_n, storage set to running | at most 2 uA | 0.652 uA | ff_hot | schematic |
+| en_h with VDD absent, ramping or lost | at most 10 % | 0.007 % | ss_hot | extracted core |
+| Highest collection gate with VDD absent, ramping or lost | at most 10 % | 7.59 % | ss_cold | extracted core |
+| Lowest drain gate with VDD absent, ramping or lost | at least 90 % | 100 % | tt | extracted core |
+| en_h just before VDD is lost (the case ran) | at least 90 % | 99.96 % | ss_cold | extracted core |
+| phasegen alone: spread of the twelve tap intervals | at most 6 ps | 58.1 ps (missed), 43.8 at tt, 47.8 at ss_hot, 26.3 at ff_hot | ss_cold | extracted core |
 
-The table is made by scripts/resultstable.tcl from the run's spec/table.md.
+The drawn core itself (signoff/phasegen.toml) passes DRC in both decks and LVS, and its planted fault is caught. Both planted faults of the macro are caught.
 
-The crossings off the four corners are in doc/crossings.md, and the design failures met so far with their causes in doc/failures.md.
+The crossings off the four corners are in doc/crossings.md (schematic, before the core was drawn), and the design failures met so far with their causes in doc/failures.md.
 
 ## Use
 
@@ -65,10 +62,11 @@ The crossings off the four corners are in doc/crossings.md, and the design failu
 |---|---|
 | `make sim` | the whole macro at one point (the pulses bench: trim search, then the gate outputs), as `make sim CORNER=ss VDD=1.62 VDDH=3.0 TEMP=-20`. CORNER is a process (tt, ss, ff, standing for tt, ss_cold and ff_hot) or a corner's name from benches/blocks.toml, and VDD, VDDH and TEMP move the point inside the operating ranges |
 | `make mc` | one block's bench over mismatch samples, as `make mc BLOCK=ring SEED=7` (SAMPLES=10 and CORNER=tt by default), with each sample's figures and their least, greatest, mean and sigma. BLOCK is ring (ring_blk), tailbias (dac), lvlshift (lvlshift_blk), pulsegen (pulsegen_blk) or pgate (pgate_blk) |
-| `make layout`, `make drc lvs pex` | stop with the reason: phasegen is not drawn yet |
+| `make layout` | draws phasegen in Magic (layout/phasegen.tcl with layout/stage.tcl and layout/lvlshift.tcl) into build/layout |
+| `make drc lvs pex` | signoff's DRC, LVS and extraction of signoff/phasegen.toml, one run each |
 | `make test` | everything CI runs: the netlists, the script and logic tests (`N passed, N failed`), and `signoff run` on every configuration in signoff/ |
 
-The project needs the `signoff` command installed on the machine; it is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending, which CI prints. The other tools are ngspice, xschem, Icarus Verilog and tclsh with tcllib, with the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages (make, tcl, tcllib) and checks that the rest is present.
+The project needs the `signoff` command installed on the machine; it is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending, which CI prints. The other tools are ngspice, xschem, Magic, Icarus Verilog and tclsh with tcllib, with the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages (make, tcl, tcllib) and checks that the rest is present.
 
 ## Ports
 
@@ -92,8 +90,24 @@ The project needs the `signoff` command installed on the machine; it is the proj
 - busy lowers only en_h, so the ring keeps running while the search counts it. The pulses and wake benches simulate every visited code with busy high.
 - en_h changes only on a falling edge of p1 (7T/12), so with pgate's delay it reaches the combiners inside the drain-gate window and power-down entry and release never cut a pulse.
 - Without VDD, an always-on bleed in pgate's enable shifter pulls en_h low, so the collection gates stay low and the drain gate high while VDD is absent, ramping under reset or lost while running.
-- The 3.3 V rising and falling edges are balanced through the shifter, the combiners and the drivers, so every handoff (DG included) stays within about 8 ps hot and cold.
+- The 3.3 V rising and falling edges are balanced through the shifter, the combiners and the drivers, so every handoff (DG included) stays within about 8 ps hot and cold on the schematic. The shifter's Pb driver (Mmidp) is sized for the wiring of the drawn mid node.
 - doc/design_review.rst holds the review of the plan and of the landed design, doc/failures.md the design failures met so far, doc/crossings.md the runs off the corners.
+
+## Layout
+
+![phasegen as drawn](doc/phasegen.png)
+
+The picture is generated by `make doc/phasegen.png` (scripts/layout_png.py, with KLayout and the kit's layer colours) from the GDS that `make layout` writes.
+
+phasegen, the ring with its twelve tap buffers and the six shifters, is drawn in Magic by layout/phasegen.tcl, which places two cells drawn by their own scripts (layout/stage.tcl for a stage with its two tap buffers and a dummy stage, layout/lvlshift.tcl for a shifter) and draws the links, taps, rings and spines itself. The kit's PCells give the devices.
+
+- Stages 0, 1 and 2 run left to right over 5, 4 and 3, the lower row mirrored in y so that both rows share the VSS rail on the centre line. A dummy stage closes each end of both rows.
+- Each shifter sits over or under its own stage, so Pb0 and P5 leave the same (left) end of the core, and every tap climbs straight to its shifter on metal 4.
+- p links run on a metal 3 track on the centre side of the pads and n links on one on the outer side. The two row ends close the ring through the centre line, with a side step that makes each as long as a straight link.
+- One p+ ring on VSS surrounds both ring rows and one each shifter row. Supplies and bias lines of the two halves meet on metal 3 spines left of the rings.
+- The core measures 108 by 95 um (10389 um2, signoff's figure). DRC (the kit's KLayout deck and Magic's full rules) finds no error, and LVS matches the schematic.
+
+signoff/phasegen.toml judges the drawn core alone. Its bench (benches/phasegen.sp) runs phasegen with tailbias at code 0 and measures the spread of the twelve tap intervals. In signoff/sictap.toml phasegen has its layout key, so every bench that holds it (trim, pulses, wake, standby, unpowered) simulates the extracted core, with the tail bias, pgate, the combiners and the drivers as schematic.
 
 ## Benches
 
@@ -107,6 +121,7 @@ The project needs the `signoff` command installed on the machine; it is the proj
 | startup | deck | ring, tailbias, pgate | latched_start_ns, bias_start_ns, reset_enh_v, reset_idd_ua |
 | stability | deck | vref, loop broken | pm_deg |
 | unpowered | deck | sictap_core with VDD absent, ramping under reset and lost while running | enh_max_pct, cg_max_pct, dg_min_pct, running_enh_pct |
+| phasegen (signoff/phasegen.toml) | deck | phasegen as drawn, tailbias at code 0 | interval_spread_ps, freq_mhz |
 
 The command benches share scripts/corebench.tcl. Each holds one ngspice session in pipe mode for the whole search and the measurement at the code found, on the deck built from benches/drivers.cir and its own circuit (benches/trim.cir or benches/core.cir). Each visited code is simulated with alterparam and reset for 65 ns with a 20 ps step, and its frequency over the last four periods is returned to the search in Icarus. The step moves the frequency by under 0.05% against 10 ps, far below one count in 256. The search stays on the whole core in the pulses and wake benches, because a separate deck would draw another mismatch sample than the one measured. The measurement code is scripts/wave.tcl, tested by tests/run.tcl.
 

@@ -1,6 +1,6 @@
 # Crossings
 
-Before the corners count as closed, each block's shortest bench is run once at the points that the operating ranges allow off the sign-off corners. The crossing corners are defined in benches/blocks.toml, and every figure below is from the schematic, run with `signoff sim benches/blocks.toml BENCH --corner NAME --samples 0`.
+Before the corners count as closed, each block's shortest bench is run once at the points that the operating ranges allow off the sign-off corners. The crossing corners are defined in benches/blocks.toml, and every figure below is from the schematic with the estimated wire loads that it carried before phasegen was drawn, run with `signoff sim benches/blocks.toml BENCH --corner NAME --samples 0`. The crossings have not been run again on the drawn core.
 
 | Corner | Process | VDD | VDDH | Temperature | Passives |
 |---|---|---|---|---|---|

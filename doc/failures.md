@@ -158,3 +158,28 @@ The tail bias moves the ring frequency at a fixed code by about 12 MHz sigma at 
 | root sum of squares | | 12.1 (3.8%) |
 
 No single device dominates, so halving the spread needs every stage of the chain larger, and the ntail and ptail diodes can only grow with more current because their L must match the ring's tails and headers. A first attempt at three times the DAC current and four times the reference's area moved the nominal range by 3 to 10%, because the 0.84 um units and the narrow mirror fingers do not keep their current ratio when the width or the finger count changes. It was not kept. A resize must keep every finger's width and be checked against the nominal range before the mismatch runs.
+
+## Drawn core: tap wiring far above the estimate
+
+The first extraction of phasegen put 12 to 13 fF of wiring on every ring tap, against the 4 fF that the schematic carried as an estimate, and the ring at code 0 and tt fell from 243 MHz (schematic without wires) to 116 MHz (phasegen bench). One lumped capacitor per tap on the schematic gives 243, 204, 176 and 155 MHz for 0, 4, 8 and 12 fF, so the extracted core behaved like about 19 fF per tap. Couplings between complementary taps, and between a stage's output and its opposite-phase input, switch against each other and count about twice. Stripping every other parasitic from the extracted netlist left the frequency at 242 MHz, so the taps alone cause the loss.
+
+The stage was drawn again with the pair on the tail, the loads under the header and the small devices on each output in one row beside the pair. outp fell from 5.86 to 3.30 fF inside the cell and outp to outn from 0.71 to 0.30 fF. The p and n links, which ran side by side 1 um apart, now run on tracks on either side of the pads. The ring at code 0 and tt now runs at 146.4 MHz with 9.7 to 10.5 fF per tap (about 14 fF equivalent).
+
+The range no longer covers 250 MHz at the slow corners. With the drawn core the trim bench gives f(0) and f(63) of 146.4 and 254.3 MHz at tt, 123.5 and 186.5 at ss_hot, 121.1 and 191.5 at ss_cold and 178.6 and 308.2 at ff_hot. A study on the schematic with 12 fF per tap showed why more current does not help. Raising the stage current 1.5 times through larger tails and headers moved f(63) at ss_hot only from 185 to 223 MHz, because the stage runs out of headroom at 1.62 V and 85 C, while f(0) at ff_hot rose from 183 to 276 MHz. No sizing tried keeps f(63) at ss_hot above f(0) at ff_hot by more than 4%, where the six-bit range with a 1.5% step needs the tap load back near the 4 fF of the estimate or a bias whose spread over corners is smaller.
+
+## Pulse widths on the drawn shifter
+
+On the drawn core the collection-gate pulses came out 380 to 393 ps wide at tt, with 54 ps of overlap (pulses bench), against 332 to 343 ps on the schematic. In the drawn shifter Pb fell 144 ps after P rose, against 105 ps on the schematic, because the mid node, which runs 9 um across the cell to the Pb driver, carries 2.8 fF of wiring on a 1.05 um pull-up. Mmidp was widened to 1.5 um (placed 0.225 um higher so that its gate contact stays where it was). Pb now falls 108 ps after P rises in the drawn core, and the widths are 332 to 346 ps at tt and 337 to 350 ps at ff_hot, with at most 10.7 ps of overlap. The schematic shifter, which block benches such as lvlshift_blk still simulate, now carries the same 1.5 um device without the drawn mid node, so its Pb falls earlier there than in the macro.
+
+## Interval spread of the drawn ring
+
+The twelve tap intervals of the drawn ring differ by 44 ps at tt (phasegen bench, extracted), against 0.4 ps on the schematic. The links of the upper row run left to right and those of the lower row right to left, so a track passes over the receiving stage in one row and over the driving stage in the other. In the upper row the p output of each stage couples 0.5 to 0.6 fF to the n input of the same stage, which switches the other way, against about 0.2 fF in the lower row, and the two crossings at the row ends see other neighbours again. Three other arrangements were drawn and measured the same way:
+- Stubs stepping away from the stage's axis in both rows put two links of one track on top of each other (LVS found the short).
+- Stubs outside the pads, with the input stub first along the row, gave 59 ps.
+- Tracks moved 5.5 um from the pads, over the tails and the headers, gave 58 ps, because the crossings' side steps then ran beside the last p link.
+
+The kept arrangement (tracks 2.5 um from the pads, stubs 0.8 um, output stub ahead) gives 44 ps. Every link needs the same neighbours, which the tracks over the stage cells cannot give. A routing channel of its own beside each row, with the tracks shielded from each other, is the next step.
+
+## Kick not exercised by the startup bench
+
+With stage 0's kick tied off, the startup bench at tt still started from its forced latched state in 24.25 ns, against 24.28 ns with the kick. The forced state does not hold once the clamps release, so the bench does not show what the kick is for. The planted circuit fault for the startup bench therefore removes the ring's crossover at stage 0, which the bench catches (ring_start reads 1000 ns).
