@@ -81,7 +81,7 @@ cenh en_h vss 20f
 .control
 set num_threads=1
 save vdd vddh en rst_n en_h en_b p0 xbias.xreference.vx i(vvdd) i(vvddh)
-tran 5p 180n
+tran 10p 180n
 
 let half = v(vdd)[0]/2
 let twake = 80n

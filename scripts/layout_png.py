@@ -1,4 +1,3 @@
-# Renders the drawn core for the datasheet, with the kit's KLayout layer colours.
 import sys
 
 import klayout.lay as lay
