@@ -15,7 +15,7 @@ Sictap is a pixel-local gate-driver hard macro for a stacked burst-mode image se
 
 ## Results
 
-The figures below are from a whole run of `signoff run signoff/sictap.toml` and `signoff run signoff/phasegen.toml` on this tree before it was committed (8 cores). In every bench that holds phasegen (trim, pulses, wake, standby, unpowered) phasegen is the extracted layout (capacitance only) and the tail bias, pgate, the combiners and the drivers are schematic, marked "extracted core" below. signoff's own table says "on the schematic" for these rows, because part of each circuit is schematic. The benches that hold the ring alone (startup, dac, stability) are schematic with estimated wire loads. Both runs end SIGNOFF OPEN: every row that is not met, and every part not built yet, stands in signoff/pending.
+The figures below are from CI's run (`.ci/run`, which runs `signoff run` on signoff/phasegen.toml and signoff/sictap.toml) on a clean clone of commit 324bd4c with an empty HOME (8 cores). In every bench that holds phasegen (trim, pulses, wake, standby, unpowered) phasegen is the extracted layout (capacitance only) and the tail bias, pgate, the combiners and the drivers are schematic, marked "extracted core" below. signoff's own table says "on the schematic" for these rows, because part of each circuit is schematic. The benches that hold the ring alone (startup, dac, stability) are schematic with estimated wire loads. Both runs end SIGNOFF OPEN: every row that is not met, and every part not built yet, stands in signoff/pending.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below are from a whole run of `signoff run signoff/sictap.toml` and 
 | Enable to the first in-specification pulses, code from retention | at most 40 ns | no such pulse at ss_cold (missed), 29.7 ns at tt, 26.6 at ff_hot, not measured at ss_hot | ss_cold | extracted core |
 | Power-down current, retention kept | at most 2 uA | 0.603 uA | ff_hot | extracted core |
 | Enable to oscillation, ring forced into its latched state | at most 40 ns | 33.39 ns | ss_cold | schematic |
-| Enable to the self-biased reference within 2% | at most 40 ns | 27.55 ns | ss_hot | schematic |
+| Enable to the self-biased reference within 2% | at most 40 ns | 27.56 ns | ss_hot | schematic |
 | Phase margin of the self-biased reference's loop | at least 45 deg | 75.1 deg | ss_cold | schematic |
 | Real-number model against the transistors | at most 1 % | not built | | |
 | Trim bench around the model: failed checks, cases run | 0, at least 2 | not built | | |
@@ -47,7 +47,7 @@ The figures below are from a whole run of `signoff run signoff/sictap.toml` and 
 | en_h after rst_n with pgate's storage set to running | at most 0.3 V | 1.4e-8 V | ff_hot | schematic |
 | Supply current after rst_n, storage set to running | at most 2 uA | 0.652 uA | ff_hot | schematic |
 | en_h with VDD absent, ramping or lost | at most 10 % | 0.007 % | ss_hot | extracted core |
-| Highest collection gate with VDD absent, ramping or lost | at most 10 % | 7.59 % | ss_cold | extracted core |
+| Highest collection gate with VDD absent, ramping or lost | at most 10 % | 7.46 % | ss_cold | extracted core |
 | Lowest drain gate with VDD absent, ramping or lost | at least 90 % | 100 % | tt | extracted core |
 | en_h just before VDD is lost (the case ran) | at least 90 % | 99.96 % | ss_cold | extracted core |
 | phasegen alone: spread of the twelve tap intervals | at most 6 ps | 58.1 ps (missed), 43.8 at tt, 47.8 at ss_hot, 26.3 at ff_hot | ss_cold | extracted core |
@@ -127,18 +127,19 @@ The command benches share scripts/corebench.tcl. Each holds one ngspice session 
 
 benches/blocks.toml includes the macro's configuration and adds the block benches (ring_blk, pulsegen_blk, lvlshift_blk, pgate_blk, ringcode, fi) and the crossing corners, for `make sim`, `make mc` and the crossings. CI does not run it.
 
-Bench times from CI's own run on a clean clone of ee31320 (8 cores), each run on one thread, so wall time is CPU time. They are taken from the file times of each run folder by scripts/benchtimes.tcl.
+Bench times from CI's own run on a clean clone of 324bd4c (8 cores), each run on one thread, so wall time is CPU time. They are taken from the file times of each run folder by scripts/benchtimes.tcl.
 
 | Bench | Runs | CPU time, all runs | Longest run |
 |---|---|---|---|
-| trim | 4 | 9.8 min | 2.6 min |
+| trim | 4 | 10.8 min | 3.2 min |
 | dac | 24 | 2.5 min | 0.1 min |
-| pulses | 14 | 69.9 min | 6.0 min |
-| wake | 4 | 41.8 min | 10.7 min |
-| standby | 1 | 4.0 min | 4.0 min |
-| startup | 4 | 16.2 min | 4.2 min |
+| pulses | 14 | 71.8 min | 5.6 min |
+| wake | 4 | 43.4 min | 13.1 min |
+| standby | 1 | 5.0 min | 5.0 min |
+| startup | 4 | 9.1 min | 2.5 min |
 | stability | 4 | 0.1 min | 0.0 min |
-| unpowered | 4 | 7.9 min | 2.0 min |
-| all benches | | 152.3 min | |
+| unpowered | 4 | 10.8 min | 3.1 min |
+| phasegen (signoff/phasegen.toml) | 4 | 6.9 min | 1.9 min |
+| all benches | | 160.2 min | |
 
-The planted fault (the bleed's gate on VDDH, tests/faults/pgate_bleed_off.patch) reruns the unpowered bench at the four corners, another 6.5 CPU-minutes. That CI run (`.ci/run`) took 23.1 minutes in all, about 160 CPU-minutes, and prints its own time on its last line. The longest single run, a wake run of 10.7 minutes, sets the floor on any number of cores. On 2 cores the same work would take about 80 minutes.
+The planted faults rerun their rows at the four corners: ring_no_crossover the startup bench (6.9 CPU-minutes), pgate_bleed_off the unpowered bench (12.3 CPU-minutes), and kick_tie_missing only LVS (seconds). The extraction, DRC and LVS of the drawn core take about a minute. That CI run took 28.9 minutes in all, about 182 CPU-minutes, and prints its own time on its last line. The longest single run, a wake run of 13.1 minutes, sets the floor on any number of cores. On 2 cores the same work would take about 95 minutes.

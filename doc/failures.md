@@ -165,7 +165,12 @@ The first extraction of phasegen put 12 to 13 fF of wiring on every ring tap, ag
 
 The stage was drawn again with the pair on the tail, the loads under the header and the small devices on each output in one row beside the pair. outp fell from 5.86 to 3.30 fF inside the cell and outp to outn from 0.71 to 0.30 fF. The p and n links, which ran side by side 1 um apart, now run on tracks on either side of the pads. The ring at code 0 and tt now runs at 146.4 MHz with 9.7 to 10.5 fF per tap (about 14 fF equivalent).
 
-The range no longer covers 250 MHz at the slow corners. With the drawn core the trim bench gives f(0) and f(63) of 146.4 and 254.3 MHz at tt, 123.5 and 186.5 at ss_hot, 121.1 and 191.5 at ss_cold and 178.6 and 308.2 at ff_hot. A study on the schematic with 12 fF per tap showed why more current does not help. Raising the stage current 1.5 times through larger tails and headers moved f(63) at ss_hot only from 185 to 223 MHz, because the stage runs out of headroom at 1.62 V and 85 C, while f(0) at ff_hot rose from 183 to 276 MHz. No sizing tried keeps f(63) at ss_hot above f(0) at ff_hot by more than 4%, where the six-bit range with a 1.5% step needs the tap load back near the 4 fF of the estimate or a bias whose spread over corners is smaller.
+The range no longer covers 250 MHz at the slow corners. With the drawn core the trim bench gives f(0) and f(63) of 146.4 and 254.3 MHz at tt, 123.5 and 186.5 at ss_hot, 121.1 and 191.5 at ss_cold and 178.6 and 308.2 at ff_hot. A resize was studied on the schematic with 10 and 12 fF lumped on every tap (phasegen bench at codes 0, 1, 31, 32, 62 and 63):
+- More current alone does not help. Raising the stage current 1.5 times through larger tails and headers moved f(63) at ss_hot only from 185 to 223 MHz, because the stage runs out of headroom at 1.62 V and 85 C, while f(0) at ff_hot rose from 183 to 276 MHz. On the first drawing of the core (before the stage was drawn again), 1.7 times the current through smaller bias diodes gave 199.6 MHz at ss_hot against 303.1 MHz for f(0) at ff_hot.
+- Wider pairs and loads are the knob that favours the slow corner, because at 1.62 V the fall is limited by the pair's gate drive. Pairs 6/0.15 (nf 4), loads 4/0.15, tails 36/0.5 (nf 6) and headers 84/0.3 (nf 14), with the bias diodes widened to match, meet the range rows at every corner (f(63) 266 MHz at ss_hot and f(0) 214 MHz at ff_hot at 12 fF), for about 0.3 mW more ring power at tt.
+- The strong loads then fight the fall, so f follows k (I - I0) with I0 of 10 to 23 of the 72 base units, and the step from code 0 to code 1 grows to 1.62% at ss_hot and 1.98% at ff_hot, over the 1.5% row.
+
+The resize was not adopted. It breaks the step row, it needs the stage drawn again with devices about three times as large, and the wake, start-up and mismatch benches have not seen it. A bias with less spread over corners, or the resize with narrower loads and more base units, are the next things to try.
 
 ## Pulse widths on the drawn shifter
 
