@@ -22,6 +22,7 @@ set shifter_outp_x 5.0
 set shifter_outn_x 15.0
 set kickn_xy {15.4 9.53}
 set bufp_xy {4.8 14.6}
+set centre 0.8 ;# top of the shared VSS rail, the lower row's mirror line
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -47,22 +48,16 @@ proc pad_label {name x y} {
     port_label $name metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-proc via3_at {x y} {
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc via2_at {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-proc via1_at {x y} {
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+# A cut with its landings on the metals below and above, centred at (x, y).
+proc via_at {cut x y} {
+    lassign [dict get {
+        via1 {metal1 0.2 0.13 metal2 0.2}
+        via2 {metal2 0.2 0.14 metal3 0.25}
+        via3 {metal3 0.2 0.16 metal4 0.2}
+    } $cut] below below_half cut_half above above_half
+    foreach {layer half} [list $below $below_half $cut $cut_half $above $above_half] {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
 }
 
 proc place {cell x y {flip ""}} {
@@ -96,7 +91,6 @@ proc tap_ring {x1 y1 x2 y2 {kind psubdiff}} {
     }
 }
 
-
 # RING LINKS
 # Pads sit at x 9 (p side) and 12 (n side) of every stage, inputs below outputs.
 # p links run on a track on the centre side of the pads and n links on a track on
@@ -104,12 +98,12 @@ proc tap_ring {x1 y1 x2 y2 {kind psubdiff}} {
 # stay apart. Each link steps off its output pad forwards and onto its input pad
 # from behind, so the links of one track never overlap.
 proc stage_pad {column row name} {
-    global pitch track_y
+    global pitch track_y centre
     set x [expr {$column * $pitch + ($name in {inp outp} ? 9.0 : 12.0)}]
     set offset [dict get {inp 0 inn 1 outp 2 outn 3} $name]
     set y [expr {$track_y + $offset}]
     if {$row eq "bottom"} {
-        set y [expr {0.8 - $y}]
+        set y [expr {$centre - $y}]
     }
     return [list $x $y]
 }
@@ -120,9 +114,9 @@ proc route {points} {
         if {$y1 == $y2} {
             hwire metal3 $y1 $x1 $x2
         } else {
-            via3_at $x1 $y1
+            via_at via3 $x1 $y1
             vwire metal4 $x1 $y1 $y2
-            via3_at $x2 $y2
+            via_at via3 $x2 $y2
         }
         set x1 $x2
         set y1 $y2
@@ -173,29 +167,28 @@ proc crossings {} {
 # TAPS
 # Every tap climbs straight from its output pad to its shifter's input pad on metal 4.
 proc tap {column row} {
-    global pitch track_y stage_height gap shifter_in_y
-    foreach {out x} {outp 9.0 outn 12.0} {
+    global stage_height gap shifter_in_y centre
+    if {$row eq "top"} {
+        set ys [expr {$stage_height + $gap + $shifter_in_y}]
+    } else {
+        set ys [expr {$centre - $stage_height - $gap - $shifter_in_y}]
+    }
+    foreach out {outp outn} {
         lassign [stage_pad $column $row $out] xp yp
-        if {$row eq "top"} {
-            set ys [expr {$stage_height + $gap + $shifter_in_y}]
-        } else {
-            set ys [expr {0.8 - $stage_height - $gap - $shifter_in_y}]
-        }
-        via3_at $xp $yp
+        via_at via3 $xp $yp
         vwire metal4 $xp $yp $ys
-        via3_at $xp $ys
+        via_at via3 $xp $ys
     }
 }
 
 proc draw_phasegen {} {
-    global pitch stage_height shifter_height track_y shifter_in_y shifter_out_y gap
+    global pitch stage_height shifter_height shifter_out_y gap centre
     # Start from an empty cell, because load reads back a copy saved earlier.
     load phasegen -silent
     box values -100um -100um 200um 100um
     select area
     delete
 
-    set centre 0.8
     set top_shifter_y [expr {$stage_height + $gap}]
     set bottom_shifter_y [expr {$centre - $stage_height - $gap}]
 
@@ -248,7 +241,6 @@ proc draw_phasegen {} {
     # SPINES
     # Supplies and bias lines of the two halves meet on metal 3 spines left of the
     # rings. Lines leave the cells on metal 2 and cross the rings there.
-    set spine_width 0.6
     foreach {name x} {en_b -2.0 ntail -3.0 ptail -4.0 VDD -5.2 VDDH -6.6} {
         set spine($name) $x
     }
@@ -256,7 +248,7 @@ proc draw_phasegen {} {
         set y [dict get $::bias_line_y $name]
         foreach level [list $y [expr {$centre - $y}]] {
             rect metal2 $spine($name) [expr {$level - 0.15}] 0 [expr {$level + 0.15}]
-            via2_at $spine($name) $level
+            via_at via2 $spine($name) $level
         }
         port_label $name metal3 [expr {$spine($name) - 0.3}] [expr {$centre - $y}] [expr {$spine($name) + 0.3}] $y
     }
@@ -264,19 +256,19 @@ proc draw_phasegen {} {
     set vdd_line [expr {$top_shifter_y + $::shifter_vdd_y}]
     set vddh_rail [expr {$top_shifter_y + $shifter_height - 0.4}]
     foreach level [list $vdd_rail [expr {$centre - $vdd_rail}]] {
-        via1_at 0.4 $level
+        via_at via1 0.4 $level
         rect metal2 $spine(VDD) [expr {$level - 0.2}] 0.4 [expr {$level + 0.2}]
-        via2_at $spine(VDD) $level
+        via_at via2 $spine(VDD) $level
     }
     foreach level [list $vdd_line [expr {$centre - $vdd_line}]] {
         rect metal2 $spine(VDD) [expr {$level - 0.15}] $pitch [expr {$level + 0.15}]
-        via2_at $spine(VDD) $level
+        via_at via2 $spine(VDD) $level
     }
     port_label VDD metal3 [expr {$spine(VDD) - 0.3}] [expr {$centre - $vdd_line}] [expr {$spine(VDD) + 0.3}] $vdd_line
     foreach level [list $vddh_rail [expr {$centre - $vddh_rail}]] {
-        via1_at [expr {$pitch + 0.4}] $level
+        via_at via1 [expr {$pitch + 0.4}] $level
         rect metal2 $spine(VDDH) [expr {$level - 0.2}] [expr {$pitch + 0.4}] [expr {$level + 0.2}]
-        via2_at $spine(VDDH) $level
+        via_at via2 $spine(VDDH) $level
     }
     port_label VDDH metal3 [expr {$spine(VDDH) - 0.3}] [expr {$centre - $vddh_rail}] [expr {$spine(VDDH) + 0.3}] $vddh_rail
 
@@ -304,8 +296,8 @@ proc draw_phasegen {} {
         set xt [expr {$column * $pitch + 18.5}]
         set y [expr {$row eq "top" ? $yk : $centre - $yk}]
         route [list $x $y $xt $y $xt 0.4]
-        via2_at $xt 0.4
-        via1_at $xt 0.4
+        via_at via2 $xt 0.4
+        via_at via1 $xt 0.4
     }
     lassign $::bufp_xy xb yb
     pad_label ring_clk [expr {$pitch + $xb}] $yb
