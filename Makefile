@@ -13,7 +13,7 @@ BLOCK ?= ring
 SEED ?= 1
 SAMPLES ?= 10
 
-.PHONY: all netlist sim mc layout drc lvs pex check-scripts signoff test clean
+.PHONY: all netlist sim mc layout drc lvs pex trim datasheet check-scripts signoff test clean
 
 all: netlist
 
@@ -23,6 +23,17 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The trim logic as the kit's standard cells, for the standby bench.
+netlist: build/logic/sictap_trim.spice
+
+build/logic/sictap_trim.spice: rtl/sictap_trim.sv scripts/logic_netlist.tcl
+	tclsh scripts/logic_netlist.tcl $@
+
+# The trim logic through the stock OpenROAD flow, products in build/flow.
+.PHONY: flow
+flow:
+	tclsh benches/flow.tcl
 
 # The whole macro at one point: the pulses bench, search included. CORNER is a
 # process (tt, ss, ff) or a corner's name; VDD, VDDH and TEMP move the point.
@@ -50,6 +61,14 @@ doc/phasegen.png: build/layout/phasegen.mag scripts/layout_png.py
 
 drc lvs pex: netlist layout
 	signoff run signoff/phasegen.toml --only $@
+
+# The trim search and the reset test in Icarus, around the real-number model.
+trim:
+	signoff sim signoff/sictap.toml logic --out build/trim
+
+# doc/datasheet.md and its plots, from the last signoff run in build/signoff.
+datasheet: netlist
+	tclsh scripts/datasheet.tcl
 
 check-scripts:
 	tclsh tests/run.tcl

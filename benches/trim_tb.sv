@@ -10,6 +10,7 @@ module trim_tb;
     logic       rst_n    = 1'b1;
     logic       start    = 1'b0;
     logic       en       = 1'b1;
+    logic       range    = 1'b0;                // +range=1 for the 400 MHz range
     logic       ring_clk = 1'b0;
     logic [5:0] code;
     logic       busy, done, error;
@@ -17,7 +18,7 @@ module trim_tb;
     real ring_half_ns = 0.0;                    // 0 while the ring is stopped
 
     sictap_trim dut (
-        .clk_ref(clk_ref), .rst_n(rst_n), .start(start), .en(en), .ring_clk(ring_clk),
+        .clk_ref(clk_ref), .rst_n(rst_n), .start(start), .en(en), .range(range), .ring_clk(ring_clk),
         .code(code), .busy(busy), .done(done), .error(error)
     );
 
@@ -52,6 +53,7 @@ module trim_tb;
 
     // ---- SEQUENCE ----
     initial begin
+        if ($test$plusargs("range=1")) range = 1'b1;
         #1 rst_n = 1'b0;
         #200 rst_n = 1'b1;
         #300 start = 1'b1;

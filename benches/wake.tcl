@@ -15,12 +15,13 @@ set entry_phases {0.04 0.21 0.38}
 
 if {[catch {
     core::start wake "wake bench on sictap_core" benches/core.cir 1
-    set code [dict get [core::search] code]
+    set searched [core::search]
+    set code [dict get $searched code]
     set vectors {v(cg1) v(cg2) v(cg3) v(cg4) v(cg5) v(dg)}
     set half [expr {[core::get vddh] / 2.0}]
 
     # first wake fixes the delay from en to the pulse train
-    set first [core::gates [core::run [list code $code busy_level 0 rise0 2n] 90n $vectors]]
+    set first [core::gates [core::run [list code $code busy_level 0 rise0 2n] [core::record_length $searched] $vectors]]
     set rises [wave::edges [dict get $first time] [dict get $first cg1] $half rise]
     if {[llength $rises] < 10} {
         error "first wake gave [llength $rises] CG1 pulses"

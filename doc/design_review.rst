@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - The search ends on its last two trials, which need not bracket 250 MHz. With fb = 236.6 MHz it ends on code 3 (-1.3%) where code 4 gives +0.04%, and code 0 is never tried.
      - high
      - The last kept and the last rejected trial are the bracketing pair. Both distances from 256 are stored and the nearer wins. One more window measures code 0 when nothing was kept.
-     - trim rows (freq, trim_step) at every corner. The logic bench cases at fb = 172, 186, 236.6, 237.4 and 249.9 MHz are not built yet (pending).
+     - trim rows (freq, trim_step) at every corner. The logic bench (benches/logic_tb.sv, rows trim_search and trim_search_cases) runs the search against the model's ring at fb = 172, 186, 236.6, 237.4 and 249.9 MHz and at both ends of the range. The planted fault nearer_reversed is caught there.
    * - R2
      - Width and overlap were budgeted apart, but both follow one skew s. A 10 ps gap gives a 285 ps width, a zero gap a 31 ps overlap.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - A counter cleared in the ring domain needs ring edges. A stalled ring leaves a stale count and the search ends with done and a wrong code.
      - medium
      - Free-running Gray counter sampled at both ends of the window. A count below 64 ends the search with error high, done low and retention unchanged.
-     - trim bench (the search sees a stopped ring as 0 MHz). Logic bench cases with the ring and clk_ref stopped are not built yet (pending).
+     - trim bench (the search sees a stopped ring as 0 MHz). Logic bench cases with the model's ring stopped and with clk_ref stopped, and the reset test (row reset_unknowns) with the ring stopped and running.
    * - R7
      - en falling 100 ps into CG3 gives a 100 ps runt, and the clamps race P against Pb. The wake release on p0 can give a runt CG5.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - clk_ref toggling in power-down through a clock gate and flops costs 0.7 to 2.4 µA against 2 µA.
      - medium
      - clk_ref enters through sky130_fd_sc_hd__lpflow_inputiso0p_1 with SLEEP from power-down and nothing ahead of it.
-     - standby bench at ff_hot with clk_ref running into the isolation cell. The logic's netlist as transistors is not in yet (pending).
+     - standby bench at ff_hot with clk_ref running into the isolation cell, the synthesised logic in retention as the kit's cell transistors.
    * - R9
      - Eight ngspice starts per pulses run, each reading the kit, put CI near 115 CPU-minutes.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - en falls in mid-search. The isolation cell stops clk_ref, so busy and the trial code freeze, and the next wake runs on trial codes with en_h held low for tens of microseconds.
      - high
      - en low clears the search state asynchronously, so busy drops and the retained code is selected. The release is synchronised to the gated clock.
-     - Logic bench case with en dropped mid-search (not built yet, pending).
+     - Logic bench case with en dropped mid-search and woken again.
    * - C2
      - pgate has no reset and reaches power-down only on p3 edges. Powered up in the running state with the ring latched, it never clamps and the bias draws hundreds of µA.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - With start a level, start held high after done starts another search at once, and every wake searches again.
      - medium
      - One search per assertion. start must be seen low after a search began before another can begin, across power-down too.
-     - Logic bench case with start held high (not built yet, pending).
+     - Logic bench case with start held high, also across a power-down.
    * - D1
      - After CG5 falls every gate stays below VDDH/2 for 40 ps at tt, 47 to 50 ps at ss_cold and 110 ps with slow devices at 85 C, so the function row fails at ss_cold.
      - high
@@ -120,8 +120,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - D8
      - A retained code drifts with temperature and supply, so a wake after a warm-up or an IR drop may leave the window.
      - medium
-     - The datasheet is to give the drift from the model.
-     - Not built yet (the model and datasheet are pending).
+     - The datasheet gives the drift of the searched code in %/V and %/K at each corner, from the model with the parameters that the model bench extracted there.
+     - doc/datasheet.md (make datasheet), model bench at every corner.
    * - D9
      - CI took 52 minutes and about 340 CPU-minutes at three corners.
      - high
@@ -131,4 +131,4 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - The specification's make targets fail as typed or are missing.
      - medium
      - make sim takes a process or a corner and moves the point, make mc runs a block's bench over samples. make layout draws phasegen in Magic, and make drc lvs pex run signoff's checks of signoff/phasegen.toml.
-     - tests/test_targets.tcl. trim and datasheet are not built yet (pending).
+     - tests/test_targets.tcl. make trim runs the logic bench and make datasheet writes doc/datasheet.md.

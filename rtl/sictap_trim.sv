@@ -6,6 +6,7 @@ module sictap_trim (
     input  logic       rst_n,
     input  logic       start,
     input  logic       en,
+    input  logic       range,         // 1 for the 400 MHz range
     input  logic       ring_clk,
     output logic [5:0] code,
     output logic       busy,
@@ -15,6 +16,7 @@ module sictap_trim (
 
     localparam int GRAY_BITS   = 10;
     localparam int WINDOW      = 256;   // clk_ref cycles, 16.384 us
+    localparam int WINDOW_FAST = 160;   // 10.24 us, so 400 MHz also counts 256
     localparam int SETTLE      = 8;
     localparam int TARGET      = 256;   // ring/16 counts in a window at 250 MHz
     localparam int MIN_COUNT   = 64;
@@ -105,6 +107,7 @@ module sictap_trim (
     logic                 armed;         // start was seen low since the last search began
     logic [5:0]           retained;
 
+    wire [8:0]           window_last  = range ? 9'(WINDOW_FAST - 1) : 9'(WINDOW - 1);
     wire [GRAY_BITS-1:0] window_count = gray_to_bin(gray_sync) - window_start;
     wire                 at_or_below  = window_count <= GRAY_BITS'(TARGET);
     wire                 last_trial   = (bit_index == 3'd0) || (bit_index == 3'd7);
@@ -150,7 +153,7 @@ module sictap_trim (
                 done  <= 1'b0;
                 error <= 1'b0;
             end
-            if (run && state == COUNTING && timer == 9'(WINDOW - 1)) begin
+            if (run && state == COUNTING && timer == window_last) begin
                 if (window_count < GRAY_BITS'(MIN_COUNT)) begin
                     error <= 1'b1;
                 end else if (last_trial && !need_code0) begin
@@ -200,7 +203,7 @@ module sictap_trim (
 
                 COUNTING: begin
                     timer <= timer + 9'd1;
-                    if (timer == 9'(WINDOW - 1)) begin
+                    if (timer == window_last) begin
                         timer         <= '0;
                         last_kept     <= kept_final;
                         last_rejected <= rejected_final;

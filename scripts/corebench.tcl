@@ -80,13 +80,23 @@ proc core::ring_frequency {code} {
 }
 
 # Runs the search against the ring and returns its result dict (search::run).
-proc core::search {} {
-    set result [search::run [get image] core::ring_frequency]
+proc core::search {{plusargs {}}} {
+    set result [search::run [get image] core::ring_frequency $plusargs]
     if {[dict get $result timeout] || ![dict get $result done]} {
         error "search ended without done: $result"
     }
     puts "searched code [dict get $result code], visited [dict get $result visited]"
     return $result
+}
+
+# Length of a record from power-up that holds ten CG1 pulses after the wake, also
+# for a ring left slow at code 63.
+proc core::record_length {result} {
+    set f [expr {1e6 * [dict get $result frequencies [dict get $result code]]}]
+    if {$f <= 0} {
+        error "the searched code does not run the ring"
+    }
+    return [expr {max(90e-9, 35e-9 + 12.0 / $f)}]
 }
 
 # Gate outputs renamed for the measurement code.

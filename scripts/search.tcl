@@ -5,8 +5,9 @@ namespace eval search {}
 # Runs the trim search bench (a compiled vvp image) and answers each code it
 # visits with the frequency that measure returns (MHz). Returns a dict: code,
 # busy, done, error, visited (codes in order) and frequencies (code -> MHz).
-proc search::run {image measure} {
-    set pipe [open [list | vvp -n $image 2>@1] r+]
+# plusargs go to the bench (+range=1 searches the 400 MHz range).
+proc search::run {image measure {plusargs {}}} {
+    set pipe [open [list | vvp -n $image {*}$plusargs 2>@1] r+]
     fconfigure $pipe -buffering line
     set visited {}
     set frequencies [dict create]

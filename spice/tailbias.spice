@@ -1,5 +1,4 @@
 .subckt tailbias VDD VSS en_b range c0 c1 c2 c3 c4 c5 ntail ptail
-* range is not used yet, so both settings give the 250 MHz range.
 
 * REFERENCE
 xreference VDD VSS en_b loop loop pbias ntail ptail vref
@@ -68,6 +67,17 @@ xunit5_28 VDD VSS pbias c5 ntail dacunit
 xunit5_29 VDD VSS pbias c5 ntail dacunit
 xunit5_30 VDD VSS pbias c5 ntail dacunit
 xunit5_31 VDD VSS pbias c5 ntail dacunit
+
+* RANGE LEG
+* With range high a copy of the reference current joins the pbias diode, so the base and every
+* unit rise by 1.6 together. The copy's gate is switched rather than its drain, to leave only the
+* junctions of off devices on loop and pbias with range low.
+xinvert_n range_b range VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xinvert_p range_b range VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xpass_n boost_gate range loop VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xpass_p boost_gate range_b loop VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xpark boost_gate range_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xboost pbias boost_gate VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4.8 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76 nrd=0.0604 nrs=0.0604 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ESTIMATED WIRE LOADS
 * pbias runs over the unit array, ntail and ptail to the ring about 40 um each.

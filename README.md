@@ -64,9 +64,12 @@ The crossings off the four corners are in doc/crossings.md (schematic, before th
 | `make mc` | one block's bench over mismatch samples, as `make mc BLOCK=ring SEED=7` (SAMPLES=10 and CORNER=tt by default), with each sample's figures and their least, greatest, mean and sigma. BLOCK is ring (ring_blk), tailbias (dac), lvlshift (lvlshift_blk), pulsegen (pulsegen_blk) or pgate (pgate_blk) |
 | `make layout` | draws phasegen in Magic (layout/phasegen.tcl with layout/stage.tcl and layout/lvlshift.tcl) into build/layout |
 | `make drc lvs pex` | signoff's DRC, LVS and extraction of signoff/phasegen.toml, one run each |
+| `make trim` | the logic bench: the trim search and the reset test in Icarus around the real-number model (rtl/sictap_model.sv), run folder build/trim |
+| `make datasheet` | doc/datasheet.md and its plots from the last signoff run in build/signoff, the model's curves at each corner's extracted parameters and a .noise run for the jitter estimate |
+| `make flow` | the trim logic through the stock OpenROAD flow on sky130hd, as the flow bench runs it |
 | `make test` | everything CI runs: the netlists, the script and logic tests (`N passed, N failed`), and `signoff run` on every configuration in signoff/ |
 
-The project needs the `signoff` command installed on the machine; it is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending, which CI prints. The other tools are ngspice, xschem, Magic, Icarus Verilog and tclsh with tcllib, with the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages (make, tcl, tcllib) and checks that the rest is present.
+The project needs the `signoff` command installed on the machine; it is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending, which CI prints. The other tools are ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, gnuplot and tclsh with tcllib, with the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages (make, tcl, tcllib, gnuplot-nox), checks that the rest is present, and writes the datasheet after `make test` passes.
 
 ## Ports
 
@@ -78,6 +81,7 @@ The project needs the `signoff` command installed on the machine; it is the proj
 | rst_n | in | VDD | asynchronous reset: code 32, search cleared, pgate forced to power-down |
 | en | in | VDD | high runs the ring and the gates, low powers down |
 | start | in | VDD | level; one trim search per assertion |
+| range | in | VDD | low for the 250 MHz range, high for the 400 MHz stretch range (1.6 times the tail current, a 160-cycle window) |
 | code[5:0] | out | VDD | tail code, the trial code while busy |
 | busy, done, error | out | VDD | search running; search ended with a code; search saw a stopped ring |
 | cg1 to cg5, dg | out | VDDH | collection gates and drain gate |
@@ -91,6 +95,8 @@ The project needs the `signoff` command installed on the machine; it is the proj
 - en_h changes only on a falling edge of p1 (7T/12), so with pgate's delay it reaches the combiners inside the drain-gate window and power-down entry and release never cut a pulse.
 - Without VDD, an always-on bleed in pgate's enable shifter pulls en_h low, so the collection gates stay low and the drain gate high while VDD is absent, ramping under reset or lost while running.
 - The 3.3 V rising and falling edges are balanced through the shifter, the combiners and the drivers, so every handoff (DG included) stays within about 8 ps hot and cold on the schematic. The shifter's Pb driver (Mmidp) is sized for the wiring of the drawn mid node.
+- The real-number model (rtl/sictap_model.sv) gives the ring frequency against code, supply and temperature from the measured bit currents and a four-term law of the starved stage delay, and the edges of the twelve phases and the six gates from the path delays. The model bench extracts its parameters at each corner from block simulations and compares it with the transistors at the code that the search finds on the model. The datasheet's curves and drift come from it.
+- The range input adds a copy of the reference current to the DAC's diode, so the base and every unit rise by 1.6 together, and the search's window shortens to 160 reference cycles so that 400 MHz also counts 256.
 - doc/design_review.rst holds the review of the plan and of the landed design, doc/failures.md the design failures met so far, doc/crossings.md the runs off the corners.
 
 ## Layout
@@ -121,6 +127,10 @@ signoff/phasegen.toml judges the drawn core alone. Its bench (benches/phasegen.s
 | startup | deck | ring, tailbias, pgate | latched_start_ns, bias_start_ns, reset_enh_v, reset_idd_ua |
 | stability | deck | vref, loop broken | pm_deg |
 | unpowered | deck | sictap_core with VDD absent, ramping under reset and lost while running | enh_max_pct, cg_max_pct, dg_min_pct, running_enh_pct |
+| model | Tcl command | tailbias, phasegen, shifter, combiner and driver path, model and RTL search | error_pct, dnl_min_lsb, freq_mhz, model_mhz, code, and the extracted parameters |
+| fast | Tcl command | sictap_core in the 400 MHz range, RTL search | freq_mhz, width_ps (stretch rows) |
+| logic | Tcl command, no corners | RTL search and model in Icarus | failures, cases, reset_unknowns |
+| flow | Tcl command, no corners | sictap_trim through the stock OpenROAD flow, sky130hd | setup_slack_ns, hold_slack_ns, route_violations |
 | phasegen (signoff/phasegen.toml) | deck | phasegen as drawn, tailbias at code 0 | interval_spread_ps, freq_mhz |
 
 The command benches share scripts/corebench.tcl. Each holds one ngspice session in pipe mode for the whole search and the measurement at the code found, on the deck built from benches/drivers.cir and its own circuit (benches/trim.cir or benches/core.cir). Each visited code is simulated with alterparam and reset for 65 ns with a 20 ps step, and its frequency over the last four periods is returned to the search in Icarus. The step moves the frequency by under 0.05% against 10 ps, far below one count in 256. The search stays on the whole core in the pulses and wake benches, because a separate deck would draw another mismatch sample than the one measured. The measurement code is scripts/wave.tcl, tested by tests/run.tcl.

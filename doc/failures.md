@@ -188,3 +188,33 @@ The kept arrangement (tracks 2.5 um from the pads, stubs 0.8 um, output stub ahe
 ## Kick not exercised by the startup bench
 
 With stage 0's kick tied off, the startup bench at tt still started from its forced latched state in 24.25 ns, against 24.28 ns with the kick. The forced state does not hold once the clamps release, so the bench does not show what the kick is for. The planted circuit fault for the startup bench therefore removes the ring's crossover at stage 0, which the bench catches (ring_start reads 1000 ns).
+
+## Slow corners measured at last
+
+The pulses and wake benches ran a fixed 90 ns record from power-up, sized for a 250 MHz ring. At ss_hot the drawn ring ends at code 63 and 186 MHz, so the record held only 9 CG1 pulses and both benches stopped without a figure. The record now lasts 35 ns plus twelve periods of the searched frequency (90 ns at least, so tt and ff_hot are unchanged), and the slow corners are judged like the others. At ss_hot the pulses bench then gives 8 of 8 good periods, widths of 441.7 to 459.2 ps (T/12 is 447 ps there), a spread of 17.5 ps and overlaps of at most 4.6 ps, so only the width row misses there, because of the ring's range.
+
+## Ring range: a larger stage with more base units
+
+A fourth schematic study of the stage and the bias, with 12 fF lumped on every tap and the shifters, tap buffers and tail bias as transistors (75 ns records, last four periods), looked for sizes that hold every range row with margin. Wider pairs (6/0.15, nf 4) and loads (4/0.15) as in the resize, with tails of 48/0.5 (nf 8), headers of 108/0.3 (nf 18), bias diodes of 6/0.5, 6/0.5 and 24/0.3 (nf 4), the reference resistors lengthened from 50.5 to 63 um and a smaller DAC unit (0.84/2.92) so that the base holds 105 units instead of 72, give:
+
+| Corner | f(0) MHz | f(63) MHz | Code nearest 250 MHz | Largest step from 240 to 260 MHz |
+|---|---|---|---|---|
+| tt | 188.7 | 339.3 | 22 | 1.13% |
+| ss_cold | 178.8 | 276.8 | 38 | 0.64% |
+| ss_hot | 174.6 | 262.3 | 50 | 0.50% |
+| ff_hot | 236.2 | 403.3 | 4 | 1.29% |
+
+- With 14 fF per tap, which is closer to what the drawn core behaves like, f(63) at ss_hot falls to 249.9 MHz, just under the row's 250 MHz.
+- The slow corners start late. With the larger ntail and ptail gate loads the first ring edge comes 31 to 35 ns after enable, which would likely break the 40 ns wake row.
+- Narrower loads remove the fixed share of the delay but compress the top of the range at ss_hot, so they gain nothing. A longer reference sense device widens the spread over the corners. Every device-only current source considered moves the wrong way over the corners.
+- The stage has about four times the gate area of the drawn one (59 against 15 um2) and the ring twice the power (1.14 mW at code 63 and tt against 0.58 mW).
+
+These sizes were not adopted. They need the stage drawn again, a re-centring for about 14 fF per tap, and a faster bias start-up, and no sign-off bench has run on them. The range rows stay missed at ss_cold and ss_hot with the figures of the drawn core.
+
+## Model law off away from its fit codes
+
+The model's first law, 1/f = t_fixed + 1/(k I) fitted at two codes, was off by 7.3% at code 0 at tt and 5.9% at ff_hot, because the charge moved per period (the period times I) is not constant on the extracted ring. It rises with the current, by 9% from code 0 to 63 at tt and 24% at ss_cold. Three-term laws (an extra 1/I², 1/√I, I or log term, a power law, an offset current, a saturating current) either missed 0.5% at some corner or needed a negative t_fixed. The law now adds a square and a cube term of the starved delay's departure from its tangent, fitted at the fixed codes 0, 21, 42 and 62. Against the transistors at codes 0, 16, 32, 48 and 63 it is within 0.07% at every corner, and within 0.54% at code 4 at ss_cold, where the code-0 frequency is out of line with the other codes.
+
+## 400 MHz range beyond the drawn ring
+
+The range input adds a copy of the reference current to the DAC's diode, which raises the base and every unit by 1.6 together. The search in that range ends at code 63 with 304.1 MHz at tt and 212.8 MHz at ss_cold (fast bench), so the stretch rows miss. More current does not reach 400 MHz: 2, 3 and 4 times the normal range's current gave 319.6, 330.2 and about 330 MHz at code 63 and tt, because the stage saturates. The stretch range needs a faster stage, not a larger current.
