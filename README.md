@@ -15,46 +15,51 @@ Sictap is a pixel-local gate-driver hard macro for a stacked burst-mode image se
 
 ## Results
 
-The figures below are from CI's run (`.ci/run`, which runs `signoff run` on signoff/phasegen.toml and signoff/sictap.toml) on a clean clone of commit 324bd4c with an empty HOME (8 cores). In every bench that holds phasegen (trim, pulses, wake, standby, unpowered) phasegen is the extracted layout (capacitance only) and the tail bias, pgate, the combiners and the drivers are schematic, marked "extracted core" below. signoff's own table says "on the schematic" for these rows, because part of each circuit is schematic. The benches that hold the ring alone (startup, dac, stability) are schematic with estimated wire loads. Both runs end SIGNOFF OPEN: every row that is not met, and every part not built yet, stands in signoff/pending.
+The figures below are from CI's run (`.ci/run`, which runs `signoff run` on signoff/phasegen.toml and signoff/sictap.toml and then `make datasheet`) on a clean clone of commit b856292 with an empty HOME (8 cores). The datasheet, doc/datasheet.md, was written by that run and gives the same table with the plots, the model's curves and drift, area, power and a jitter estimate. "extracted phasegen, rest schematic" means that phasegen (the ring and its six shifters) is the extracted layout and the tail bias, pgate, the combiners and the drivers are schematic; signoff's own table says "on the schematic" for these rows, because part of each circuit is schematic. Both runs end SIGNOFF OPEN, and every row that is missed stands in signoff/pending with its reason. The stretch rows are printed and gate nothing.
 
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| Ring frequency with the searched code | 243.75 to 256.25 MHz | 186.5 MHz (missed), 191.5 at ss_cold, 249.8 at tt, 249.7 at ff_hot | ss_hot | extracted core |
-| Largest frequency step between adjacent codes at the searched code | at most 1.5 % | 0.844 % | ff_hot | extracted core |
-| Frequency at code 0 | at most 250 MHz | 178.6 MHz | ff_hot | extracted core |
-| Frequency at code 63 | at least 250 MHz | 186.5 MHz (missed), 191.5 at ss_cold | ss_hot | extracted core |
-| Smallest tail-current step over all 63 code steps | at least 0 % | 0.531 % | ff_hot | schematic |
-| Smallest tail-current step, fixed-seed mismatch | at least 0 % | 0.404 % | tt sample 3 | schematic |
-| Main function at typical | at least 8 of 8 | 8 | tt | extracted core |
-| Main function at every corner | at least 8 of 8 | 8 at tt, ss_cold and ff_hot, not measured at ss_hot (the pulses bench stops with 9 CG1 pulses at 186 MHz) | ss_hot | extracted core |
-| Collection-gate pulse width, each gate | 293 to 373 ps | 436 to 454 ps at ss_cold (missed), 332 to 346 at tt, 337 to 350 at ff_hot, not measured at ss_hot | ss_cold | extracted core |
-| Spread of width across the five collection gates | at most 25 ps | 17.4 ps, not measured at ss_hot | ss_cold | extracted core |
-| Spread of width, fixed-seed mismatch | at most 25 ps | 33.2 ps (missed) | tt sample 1 | extracted core |
-| Overlap of adjacent gates (drain included) | at most 30 ps | 10.7 ps, not measured at ss_hot | ff_hot | extracted core |
-| Active power from both supplies with all six loads | at most 10 mW | 9.628 mW | tt | extracted core |
-| Enable to the first in-specification pulses, code from retention | at most 40 ns | no such pulse at ss_cold (missed), 29.7 ns at tt, 26.6 at ff_hot, not measured at ss_hot | ss_cold | extracted core |
-| Power-down current, retention kept | at most 2 uA | 0.603 uA | ff_hot | extracted core |
-| Enable to oscillation, ring forced into its latched state | at most 40 ns | 33.39 ns | ss_cold | schematic |
-| Enable to the self-biased reference within 2% | at most 40 ns | 27.56 ns | ss_hot | schematic |
-| Phase margin of the self-biased reference's loop | at least 45 deg | 75.1 deg | ss_cold | schematic |
-| Real-number model against the transistors | at most 1 % | not built | | |
-| Trim bench around the model: failed checks, cases run | 0, at least 2 | not built | | |
-| Output bits unknown after reset | 0 | not built | | |
-| Flow setup and hold slack, route violations | at least 0 ns, 0 | not built | | |
-| 400 MHz range: frequency and width | 390 to 410 MHz, 168 to 248 ps | not built (stretch) | | |
-| Pulses cut short around power-down entry and release | 0 | 0 at tt, ss_cold and ff_hot, not measured at ss_hot | ss_hot | extracted core |
-| Power-down intervals with a gate left out of its parked level | 0 | 0 at tt, ss_cold and ff_hot, not measured at ss_hot | ss_hot | extracted core |
-| en_h after rst_n with pgate's storage set to running | at most 0.3 V | 1.4e-8 V | ff_hot | schematic |
-| Supply current after rst_n, storage set to running | at most 2 uA | 0.652 uA | ff_hot | schematic |
-| en_h with VDD absent, ramping or lost | at most 10 % | 0.007 % | ss_hot | extracted core |
-| Highest collection gate with VDD absent, ramping or lost | at most 10 % | 7.46 % | ss_cold | extracted core |
-| Lowest drain gate with VDD absent, ramping or lost | at least 90 % | 100 % | tt | extracted core |
-| en_h just before VDD is lost (the case ran) | at least 90 % | 99.96 % | ss_cold | extracted core |
-| phasegen alone: spread of the twelve tap intervals | at most 6 ps | 58.1 ps (missed), 43.8 at tt, 47.8 at ss_hot, 26.3 at ff_hot | ss_cold | extracted core |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Ring frequency with the searched code | at least 243.75, at most 256.25 | 186.48 MHz | ss_hot | extracted phasegen, rest schematic | missed |
+| Largest frequency step between adjacent codes at the searched code | at most 1.5 | 0.842 % | ff_hot | extracted phasegen, rest schematic | met |
+| Frequency at code 0 (250 MHz lies inside the range) | at most 250 | 178.61 MHz | ff_hot | extracted phasegen, rest schematic | met |
+| Frequency at code 63 (250 MHz lies inside the range) | at least 250 | 186.48 MHz | ss_hot | extracted phasegen, rest schematic | missed |
+| Smallest tail-current step over all 63 code steps | at least 0 | 0.53091 % | ff_hot | schematic | met |
+| Smallest tail-current step, fixed-seed mismatch | at least 0 | 0.40394 % | tt sample 3 | schematic | met |
+| Main function at typical: periods with the right sequence, of the last 8 | at least 8 | 8 | tt | extracted phasegen, rest schematic | met |
+| Main function at every corner: periods with the right sequence, of the last 8 | at least 8 | 8 | tt | extracted phasegen, rest schematic | met |
+| Collection-gate pulse width at 50% of the gate swing, each gate | at least 293, at most 373 | 459.2 ps | ss_hot | extracted phasegen, rest schematic | missed |
+| Spread of width across the five collection gates | at most 25 | 17.5 ps | ss_hot | extracted phasegen, rest schematic | met |
+| Spread of width across the five collection gates, fixed-seed mismatch | at most 25 | 40.1 ps | tt sample 2 | extracted phasegen, rest schematic | missed |
+| Time both gates of an adjacent pair (drain included) are above 50% of the gate swing | at most 30 | 10.7 ps | ff_hot | extracted phasegen, rest schematic | met |
+| Active power from both supplies with all six loads | at most 10 | 9.628 mW | tt | extracted phasegen, rest schematic | met |
+| Enable to the first of the in-specification pulses, code from retention | at most 40 | 999 ns | ss_cold | extracted phasegen, rest schematic | missed |
+| Power-down current from both supplies, retention kept | at most 2 | 0.65591 uA | ff_hot | extracted phasegen, rest schematic | met |
+| Enable to oscillation, ring forced into its latched state | at most 40 | 33.424 ns | ss_cold | schematic | met |
+| Enable to the self-biased reference within 2% of its final current | at most 40 | 27.579 ns | ss_hot | schematic | met |
+| Phase margin of the self-biased reference's loop | at least 45 | 75.108 deg | ss_cold | schematic | met |
+| Real-number model against the transistors on the trimmed frequency | at most 1 | 0.0091 % | ff_hot | model against extracted phasegen | met |
+| Self-checking trim bench around the model: failed checks | at most 0 | 0 | tt | RTL and model, Icarus | met |
+| Self-checking trim bench around the model: cases run | at least 2 | 21 | tt | RTL and model, Icarus | met |
+| Output bits unknown after reset, Icarus | at most 0 | 0 | tt | RTL and model, Icarus | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.0546 ns | tt | stock OpenROAD flow, sky130hd | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0764 ns | tt | stock OpenROAD flow, sky130hd | met |
+| Violations left by the detailed router | at most 0 | 0 | tt | stock OpenROAD flow, sky130hd | met |
+| Ring frequency in the 400 MHz range, searched code | at least 390, at most 410 | 212.75 MHz | ss_cold | extracted phasegen, rest schematic | missed (stretch) |
+| Collection-gate pulse width in the 400 MHz range | at least 168, at most 248 | 407.2 ps | ss_cold | extracted phasegen, rest schematic | missed (stretch) |
+| Gate pulses cut short around power-down entry and release: a CG under 293 ps, DG low under 5 x 293 ps or high under 7 x 293 ps | at most 0 | 0 | tt | extracted phasegen, rest schematic | met |
+| Power-down intervals in which a collection gate left low or the drain gate left high, judged from en_h's fall | at most 0 | 0 | tt | extracted phasegen, rest schematic | met |
+| en_h after rst_n with en low and pgate's storage set to running | at most 0.3 | 1.3588e-08 V | ff_hot | schematic | met |
+| Supply current after rst_n with en low and pgate's storage set to running | at most 2 | 0.65254 uA | ff_hot | schematic | met |
+| en_h with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at most 10 | 0.0069642 % | ss_hot | extracted phasegen, rest schematic | met |
+| Highest collection gate with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at most 10 | 7.4644 % | ss_cold | extracted phasegen, rest schematic | met |
+| Lowest drain gate with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at least 90 | 100 % | tt | extracted phasegen, rest schematic | met |
+| en_h just before VDD is lost in the unpowered bench, in percent of VDDH (the case ran) | at least 90 | 99.95 % | ss_cold | extracted phasegen, rest schematic | met |
+| Smallest tail-current step over the 63 code steps, predicted by the model from its extracted bit currents, in units of the code-0 step | at least 0.5 | 0.964 | tt | model against extracted phasegen | met |
+| phasegen alone: spread of the twelve tap intervals | at most 6 | 58.06 ps | ss_cold | extracted phasegen | missed |
 
-The drawn core itself (signoff/phasegen.toml) passes DRC in both decks and LVS, and its planted fault is caught. Both planted faults of the macro are caught.
+The missed rows at the slow corners share one cause: the drawn ring is too slow there. At ss_cold and ss_hot the search ends at code 63 with 191.5 and 186.5 MHz, so every width is near T/12 of that ring (436 to 459 ps) and no wake reaches in-specification pulses. The spread under mismatch is 7.8 to 40.1 ps over the ten samples. doc/failures.md records the studies of the range, the last of which found schematic sizes that hold the range rows with 12 fF per tap but not yet with the drawn core's wiring.
 
-The crossings off the four corners are in doc/crossings.md (schematic, before the core was drawn), and the design failures met so far with their causes in doc/failures.md.
+The drawn core itself (signoff/phasegen.toml) passes DRC in both decks and LVS, and its planted fault is caught. All four planted faults of the macro are caught: ring_no_crossover (startup bench), pgate_bleed_off (unpowered bench), top_bit_unit_missing (the model's predicted DAC step reads about 0) and nearer_reversed (the logic bench). The crossings off the four corners are in doc/crossings.md (schematic, before the core was drawn), and the design failures met so far with their causes in doc/failures.md.
 
 ## Use
 
@@ -123,7 +128,7 @@ signoff/phasegen.toml judges the drawn core alone. Its bench (benches/phasegen.s
 | dac | deck | tailbias | min_step_pct |
 | pulses | Tcl command | sictap_core, RTL search, six 100 fF loads | good_periods, width_ps, spread_ps, overlap_ps, power_mw |
 | wake | Tcl command | sictap_core, RTL search | wake_ns, runts, gate_faults |
-| standby | deck | sictap_core, clk_ref isolation cell | idd_ua |
+| standby | deck | sictap_core and the synthesised trim logic as the kit's cell transistors, code in retention, clk_ref running into the isolation cell | idd_ua |
 | startup | deck | ring, tailbias, pgate | latched_start_ns, bias_start_ns, reset_enh_v, reset_idd_ua |
 | stability | deck | vref, loop broken | pm_deg |
 | unpowered | deck | sictap_core with VDD absent, ramping under reset and lost while running | enh_max_pct, cg_max_pct, dg_min_pct, running_enh_pct |
@@ -137,19 +142,22 @@ The command benches share scripts/corebench.tcl. Each holds one ngspice session 
 
 benches/blocks.toml includes the macro's configuration and adds the block benches (ring_blk, pulsegen_blk, lvlshift_blk, pgate_blk, ringcode, fi) and the crossing corners, for `make sim`, `make mc` and the crossings. CI does not run it.
 
-Bench times from CI's own run on a clean clone of 324bd4c (8 cores), each run on one thread, so wall time is CPU time. They are taken from the file times of each run folder by scripts/benchtimes.tcl.
+Bench times from CI's own run on a clean clone of b856292 (8 cores), each run on one thread, taken from the file times of each run folder by scripts/benchtimes.tcl. Runs that share the machine wait, so these add up to more than the CPU time that CI measures.
 
-| Bench | Runs | CPU time, all runs | Longest run |
+| Bench | Runs | Time, all runs | Longest run |
 |---|---|---|---|
-| trim | 4 | 10.8 min | 3.2 min |
-| dac | 24 | 2.5 min | 0.1 min |
-| pulses | 14 | 71.8 min | 5.6 min |
-| wake | 4 | 43.4 min | 13.1 min |
-| standby | 1 | 5.0 min | 5.0 min |
-| startup | 4 | 9.1 min | 2.5 min |
+| trim | 4 | 8.5 min | 2.6 min |
+| dac | 24 | 2.0 min | 0.1 min |
+| pulses | 14 | 58.7 min | 4.4 min |
+| wake | 4 | 43.3 min | 11.8 min |
+| standby | 1 | 10.5 min | 10.5 min |
+| startup | 4 | 7.0 min | 1.9 min |
 | stability | 4 | 0.1 min | 0.0 min |
-| unpowered | 4 | 10.8 min | 3.1 min |
-| phasegen (signoff/phasegen.toml) | 4 | 6.9 min | 1.9 min |
-| all benches | | 160.2 min | |
+| unpowered | 4 | 7.8 min | 2.4 min |
+| model | 4 | 9.9 min | 2.7 min |
+| fast | 1 | 4.1 min | 4.1 min |
+| flow | 1 | 4.1 min | 4.1 min |
+| logic | 1 | 1.9 min | 1.9 min |
+| all benches | | 158.1 min | |
 
-The planted faults rerun their rows at the four corners: ring_no_crossover the startup bench (6.9 CPU-minutes), pgate_bleed_off the unpowered bench (12.3 CPU-minutes), and kick_tie_missing only LVS (seconds). The extraction, DRC and LVS of the drawn core take about a minute. That CI run took 28.9 minutes in all, about 182 CPU-minutes, and prints its own time on its last line. The longest single run, a wake run of 13.1 minutes, sets the floor on any number of cores. On 2 cores the same work would take about 95 minutes.
+The planted faults rerun their rows: ring_no_crossover the startup bench at four corners, pgate_bleed_off the unpowered bench at four corners, top_bit_unit_missing the model bench at tt, nearer_reversed the logic bench, and kick_tie_missing only LVS; together they took 244 s of wall time. That CI run took 1608 s (26.8 minutes) and 180.4 CPU-minutes, as its last line prints. The longest single run, a wake run of 11.8 minutes, sets the floor on any number of cores. On 2 cores the same work would take about 90 minutes.
