@@ -191,11 +191,11 @@ With stage 0's kick tied off, the startup bench at tt still started from its for
 
 ## Slow corners measured at last
 
-The pulses and wake benches ran a fixed 90 ns record from power-up, sized for a 250 MHz ring. At ss_hot the drawn ring ends at code 63 and 186 MHz, so the record held only 9 CG1 pulses and both benches stopped without a figure. The record now lasts 35 ns plus twelve periods of the searched frequency (90 ns at least, so tt and ff_hot are unchanged), and the slow corners are judged like the others. At ss_hot the pulses bench then gives 8 of 8 good periods, widths of 441.7 to 459.2 ps (T/12 is 447 ps there), a spread of 17.5 ps and overlaps of at most 4.6 ps, so only the width row misses there, because of the ring's range.
+The pulses and wake benches ran a fixed 90 ns record from power-up, sized for a 250 MHz ring. At ss_hot the drawn ring ends at code 63 and 186 MHz, so the record held only 9 CG1 pulses and both benches stopped without a figure. The record now lasts 35 ns plus twelve periods of the searched frequency (90 ns at least, so tt and ff_hot are unchanged), and the slow corners are judged like the others. At ss_hot the pulses bench then gives (extracted phasegen, `signoff sim signoff/sictap.toml pulses --corner ss_hot` on the change that became b856292, and the same figures in CI's run on a clean clone of b856292) 8 of 8 good periods, widths of 441.7 to 459.2 ps (T/12 is 447 ps there), a spread of 17.5 ps and overlaps of at most 4.6 ps, so only the width row misses there, because of the ring's range.
 
 ## Ring range: a larger stage with more base units
 
-A fourth schematic study of the stage and the bias, with 12 fF lumped on every tap and the shifters, tap buffers and tail bias as transistors (75 ns records, last four periods), looked for sizes that hold every range row with margin. Wider pairs (6/0.15, nf 4) and loads (4/0.15) as in the resize, with tails of 48/0.5 (nf 8), headers of 108/0.3 (nf 18), bias diodes of 6/0.5, 6/0.5 and 24/0.3 (nf 4), the reference resistors lengthened from 50.5 to 63 um and a smaller DAC unit (0.84/2.92) so that the base holds 105 units instead of 72, give:
+A fourth study of the stage and the bias, on the schematic outside CI (scratch runs of ring, tap buffers, shifters and tail bias, not a signoff bench), with 12 fF lumped on every tap and the shifters, tap buffers and tail bias as transistors (75 ns records, last four periods), looked for sizes that hold every range row with margin. Wider pairs (6/0.15, nf 4) and loads (4/0.15) as in the resize, with tails of 48/0.5 (nf 8), headers of 108/0.3 (nf 18), bias diodes of 6/0.5, 6/0.5 and 24/0.3 (nf 4), the reference resistors lengthened from 50.5 to 63 um and a smaller DAC unit (0.84/2.92) so that the base holds 105 units instead of 72, give:
 
 | Corner | f(0) MHz | f(63) MHz | Code nearest 250 MHz | Largest step from 240 to 260 MHz |
 |---|---|---|---|---|
@@ -213,8 +213,16 @@ These sizes were not adopted. They need the stage drawn again, a re-centring for
 
 ## Model law off away from its fit codes
 
-The model's first law, 1/f = t_fixed + 1/(k I) fitted at two codes, was off by 7.3% at code 0 at tt and 5.9% at ff_hot, because the charge moved per period (the period times I) is not constant on the extracted ring. It rises with the current, by 9% from code 0 to 63 at tt and 24% at ss_cold. Three-term laws (an extra 1/I², 1/√I, I or log term, a power law, an offset current, a saturating current) either missed 0.5% at some corner or needed a negative t_fixed. The law now adds a square and a cube term of the starved delay's departure from its tangent, fitted at the fixed codes 0, 21, 42 and 62. Against the transistors at codes 0, 16, 32, 48 and 63 it is within 0.07% at every corner, and within 0.54% at code 4 at ss_cold, where the code-0 frequency is out of line with the other codes.
+The model's first law, 1/f = t_fixed + 1/(k I) fitted at two codes, was off by 7.3% at code 0 at tt and 5.9% at ff_hot, because the charge moved per period (the period times I) is not constant on the extracted ring. It rises with the current, by 9% from code 0 to 63 at tt and 24% at ss_cold (extracted phasegen, scans of 13 codes per corner outside CI). Three-term laws (an extra 1/I², 1/√I, I or log term, a power law, an offset current, a saturating current) either missed 0.5% at some corner or needed a negative t_fixed. The law now adds a square and a cube term of the starved delay's departure from its tangent, fitted at the fixed codes 0, 21, 42 and 62. Against the transistors (extracted phasegen, the same scans) at codes 0, 16, 32, 48 and 63 it is within 0.07% at every corner, and within 0.54% at code 4 at ss_cold, where the code-0 frequency is out of line with the other codes.
 
 ## 400 MHz range beyond the drawn ring
 
-The range input adds a copy of the reference current to the DAC's diode, which raises the base and every unit by 1.6 together. The search in that range ends at code 63 with 304.1 MHz at tt and 212.8 MHz at ss_cold (fast bench), so the stretch rows miss. More current does not reach 400 MHz: 2, 3 and 4 times the normal range's current gave 319.6, 330.2 and about 330 MHz at code 63 and tt, because the stage saturates. The stretch range needs a faster stage, not a larger current.
+The range input adds a copy of the reference current to the DAC's diode, which raises the base and every unit by 1.6 together. The search in that range ends at code 63 with 212.8 MHz at ss_cold (fast bench, extracted phasegen, CI's run on a clean clone of b856292) and 304.1 MHz at tt (the same bench run alone at tt on that change), so the stretch rows miss. More current does not reach 400 MHz: 2, 3 and 4 times the normal range's current gave 319.6, 330.2 and about 330 MHz at tt (codes 63, 63 and 32, extracted phasegen, runs outside CI), because the stage saturates. The stretch range needs a faster stage, not a larger current.
+
+## Retained code lost to a coarse step in the standby bench
+
+With the synthesised logic in the standby bench, a 1 ns time step let the retained code flip from 32 to 0 without any error, so the current was measured on a state that the macro never holds. The bench now runs with a 0.2 ns step, which agrees with 0.1 ns within 0.01%, and prints retained_code and retention_flags so that a lost state shows (ff_hot, extracted phasegen, runs on the change that became b856292). No row holds those two figures yet.
+
+## Flow timing through the kit's adder cells
+
+The first flow run mapped the ring counter's load enable onto a chain of half-adder carries, which missed setup at 400 MHz and the slow corner by 0.45 ns. The adder cells are kept out of synthesis in flow/config.mk, and setup slack is now 0.0546 ns (CI's run on a clean clone of b856292). The isolation cell sits on the platform's don't-use list, which only stops the tools from choosing it. The instance from the RTL is kept and marked don't-touch, and the flow bench fails if it is changed or buffered.
