@@ -28,7 +28,8 @@ vkick kick_b 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 1.5n 0 1.55n {vdd})
 xkick kick_b kick vdd vss benchinv
 
 * RING AND TAP LOADS
-xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap1 ring
+xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5
++ bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 ring_clk tap1 ring
 cclk ring_clk vss 4f
 ctap1 tap1 vss 4f
 * Each tap drives one level shifter input, a 1.8 V device of about 2 fF.

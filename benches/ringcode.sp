@@ -35,7 +35,8 @@ vcode code_value 0 {code}
 
 * TAIL BIAS AND RING
 xbias vdd vss en_b vss c0 c1 c2 c3 c4 c5 ntail ptail tailbias
-xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap1 ring
+xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5
++ bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 ring_clk tap1 ring
 .include spice/tailbias.spice
 .include spice/ring.spice
 

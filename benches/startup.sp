@@ -39,7 +39,8 @@ xbit5 bit5_pwl c5 vdd_bench vss drive
 xbias vdd vss en_b range c0 c1 c2 c3 c4 c5 ntail ptail tailbias
 
 * RING AND LOADS
-xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 ring_clk tap1 ring
+xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5
++ bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 ring_clk tap1 ring
 cclk ring_clk vss 4f
 .subckt shifterload in vss
 xgate vss in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
