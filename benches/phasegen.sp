@@ -41,20 +41,22 @@ cload_tap1 tap1 vss 4f
 
 .control
 set num_threads=1
-save xphase.tap_p0 xphase.tap_p1 xphase.tap_p2 xphase.tap_p3 xphase.tap_p4 xphase.tap_p5 xphase.tap_n0 xphase.tap_n1 xphase.tap_n2 xphase.tap_n3 xphase.tap_n4 xphase.tap_n5 vdd
+save xphase.tap_p0 xphase.tap_p1 xphase.tap_p2 xphase.tap_p3 xphase.tap_p4 xphase.tap_p5 xphase.tap_n0 xphase.tap_n1 xphase.tap_n2 xphase.tap_n3 xphase.tap_n4 xphase.tap_n5
+save xphase.buf_p0 xphase.buf_p1 xphase.buf_p2 xphase.buf_p3 xphase.buf_p4 xphase.buf_p5 xphase.buf_n0 xphase.buf_n1 xphase.buf_n2 xphase.buf_n3 xphase.buf_n4 xphase.buf_n5 vdd
 tran 5p 86n
 
 * EDGES
-* Four rising edges of every tap from the first edge of p0 after 40 ns, taps in ring
-* order. The bias settles last at the slow corners, so the count starts late.
+* Four rising edges of every ring node and every buffered tap from the first edge of
+* p0 after 40 ns, in ring order. The bias settles last at the slow corners, so the
+* count starts late.
 let half = v(vdd)[0]/2
 let start = -1
 meas tran start when v(xphase.tap_p0)=$&half rise=1 td=40n
 let from = start - 50p
-let edges = vector(48)
+let edges = vector(96)
 let index = 0
 let missing = 0
-foreach tap tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5
+foreach tap tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 buf_p0 buf_p1 buf_p2 buf_p3 buf_p4 buf_p5 buf_n0 buf_n1 buf_n2 buf_n3 buf_n4 buf_n5
   foreach count 1 2 3 4
     let edge = -1
     meas tran edge when v(xphase.$tap)=$&half rise=$count td=$&from
@@ -68,31 +70,37 @@ end
 
 * INTERVALS
 * Interval j runs from tap j to tap j+1, the last one from n5 to the next edge of p0,
-* averaged over three periods.
-let intervals = vector(12)*0
-foreach period 0 1 2
-  let tap = 0
-  while tap lt 12
-    let here = edges[4*tap + $period]
-    if tap lt 11
-      let next = edges[4*(tap + 1) + $period]
-    else
-      let next = edges[$period + 1]
+* averaged over three periods; the ring nodes first, then the buffered taps.
+let intervals = vector(24)*0
+foreach set 0 12
+  foreach period 0 1 2
+    let tap = 0
+    while tap lt 12
+      let here = edges[4*($set + tap) + $period]
+      if tap lt 11
+        let next = edges[4*($set + tap + 1) + $period]
+      else
+        let next = edges[4*$set + $period + 1]
+      end
+      let intervals[$set + tap] = intervals[$set + tap] + (next - here)/3
+      let tap = tap + 1
     end
-    let intervals[tap] = intervals[tap] + (next - here)/3
-    let tap = tap + 1
   end
 end
 let period_ns = (edges[3] - edges[0])/3*1e9
 let freq_mhz = 1e3/period_ns
-let intervals_ps = intervals*1e12
-echo "intervals, ps: $&intervals_ps"
+let ring_ps = intervals[0,11]*1e12
+let buffered_ps = intervals[12,23]*1e12
+echo "ring intervals, ps: $&ring_ps"
+echo "buffered intervals, ps: $&buffered_ps"
 echo "freq_mhz = $&freq_mhz"
 if missing gt 0
   echo "$&missing tap edges were not found"
 else
-  let interval_spread_ps = vecmax(intervals_ps) - vecmin(intervals_ps)
+  let interval_spread_ps = vecmax(ring_ps) - vecmin(ring_ps)
+  let buffered_spread_ps = vecmax(buffered_ps) - vecmin(buffered_ps)
   echo "interval_spread_ps = $&interval_spread_ps"
+  echo "buffered_spread_ps = $&buffered_spread_ps"
 end
 .endc
 .end

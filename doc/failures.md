@@ -185,6 +185,72 @@ The twelve tap intervals of the drawn ring differ by 44 ps at tt (phasegen bench
 
 The kept arrangement (tracks 2.5 um from the pads, stubs 0.8 um, output stub ahead) gives 44 ps. Every link needs the same neighbours, which the tracks over the stage cells cannot give. A routing channel of its own beside each row, with the tracks shielded from each other, is the next step.
 
+## Tap load of one ring node, and the sigma budget
+
+The first drawing (commit 2851602) was taken apart by contributor before the core was rebuilt. The wiring comes from the extracted netlist that `signoff run signoff/phasegen.toml` wrote on that commit, summed per ring node by the net at the other end of each capacitor (scripts/tapload.tcl). The device terms are the charge that a 0 to 1.8 V ramp of the node moves into each device with its other terminals held at their switching values (a scratch ngspice deck at tt, outside CI). Those terms leave out the Miller part of the gate-drain overlaps, whose other side switches the other way, so they add up to less than the load that the ring itself shows. The ring's own figure is the effective load: the schematic ring at code 0 and tt ran at 243, 204, 176 and 155 MHz with 0, 4, 8 and 12 fF lumped on every tap, which fits f = k / (C0 + C) with C0 = 21 fF, and the drawn core's 146.4 MHz then stands for about 35 fF.
+
+| Contributor on one ring node (first drawing) | fF |
+|---|---|
+| Next stage's pair gate (3/0.15, nf 2) | 3.15 |
+| Own cross-coupled load's gate (2/0.15) | 1.68 |
+| Own pair drain and load drain | 0.86 + 1.19 |
+| Clamp, kick and matching drains (0.42 wide) | 0.89 |
+| Tap buffer input (0.42/0.15 and 0.84/0.2) | 1.41 |
+| Shifter input (2.5/0.15) | 2.90 |
+| Devices, single-terminal sum | 12.1 |
+| Devices, effective from the ring (C0) | about 21 |
+| Wiring to VSS | 2.5 to 4.5 |
+| Wiring to VDD | 1.3 to 2.2 |
+| Coupling to the complementary tap | 1.2 to 1.6 |
+| Coupling to the stage's own source and top nodes | 1.1 to 1.3 |
+| Coupling to other ring nodes | 1.0 to 1.7 |
+| Coupling to ntail, ptail, en_b and kick | 0.5 to 0.7 |
+| Coupling to other stages' source and top nodes | 0.2 to 0.4 |
+| Coupling to buffer and shifter nets | 0.25 to 0.45 |
+| Wiring, total per node | 9.7 to 10.5 |
+
+Per node, in fF (first drawing, extracted, `tclsh scripts/tapload.tcl` on that netlist):
+
+| node | VSS | VDD | twin | own source, top | other taps | bias, enable, kick | buffers | shifters | other stages | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tap_p0 | 3.74 | 1.36 | 1.29 | 1.26 | 1.32 | 0.63 | 0.13 | 0.13 | 0.21 | 10.07 |
+| tap_p1 | 3.88 | 1.35 | 1.20 | 1.25 | 1.51 | 0.61 | 0.13 | 0.13 | 0.21 | 10.27 |
+| tap_p2 | 3.67 | 1.32 | 1.29 | 1.20 | 1.74 | 0.72 | 0.14 | 0.13 | 0.21 | 10.42 |
+| tap_p3 | 3.91 | 1.34 | 1.41 | 1.20 | 1.15 | 0.63 | 0.12 | 0.13 | 0.25 | 10.14 |
+| tap_p4 | 3.88 | 1.36 | 1.46 | 1.19 | 1.28 | 0.61 | 0.13 | 0.13 | 0.25 | 10.28 |
+| tap_p5 | 3.82 | 1.37 | 1.64 | 1.20 | 1.12 | 0.49 | 0.16 | 0.13 | 0.33 | 10.27 |
+| tap_n0 | 2.52 | 2.17 | 1.29 | 1.08 | 1.34 | 0.57 | 0.29 | 0.13 | 0.39 | 9.79 |
+| tap_n1 | 2.64 | 2.15 | 1.20 | 1.08 | 1.74 | 0.50 | 0.29 | 0.13 | 0.39 | 10.11 |
+| tap_n2 | 4.47 | 1.32 | 1.29 | 1.09 | 1.09 | 0.56 | 0.13 | 0.13 | 0.29 | 10.39 |
+| tap_n3 | 2.74 | 2.19 | 1.41 | 1.16 | 0.98 | 0.50 | 0.30 | 0.13 | 0.31 | 9.74 |
+| tap_n4 | 2.68 | 2.15 | 1.46 | 1.16 | 1.43 | 0.49 | 0.29 | 0.13 | 0.30 | 10.09 |
+| tap_n5 | 3.55 | 1.27 | 1.64 | 1.11 | 1.71 | 0.74 | 0.13 | 0.13 | 0.22 | 10.49 |
+
+The budget of the rebuilt core takes the shifter off the ring node (it hangs on the buffer output), holds the wiring to 3 fF and the coupling to the complementary tap to 0.3 fF, and counts the gate area that matching needs before the range is computed.
+
+| Ring node load | First drawing | Budget |
+|---|---|---|
+| Stage devices, effective | about 18 fF | grows with the loads' and pairs' gate area (below) |
+| Shifter input and its wire | 2.9 fF plus its climb | none |
+| Tap buffer input | 1.4 fF | 1.4 fF (first stage unchanged) |
+| Wiring to supplies and other nets | 8.4 to 9.3 fF | at most 3 fF |
+| Coupling to the complementary tap | 1.2 to 1.6 fF | at most 0.3 fF |
+
+The interval sigma budget splits the 4.5 ps that the spread row allows (architecture, Budgets) over the device groups. The first drawing's figures are the per-group study above (ring_blk, tt, schematic, 10 samples). A group's sigma goes as one over the square root of its gate area at a fixed delay sensitivity, which gives the area that each group needs:
+
+| Group | First drawing (ps) | Budget (ps) | Gate area per device, first drawing | Area for the budget |
+|---|---|---|---|---|
+| Cross-coupled loads | 4.77 | 2.5 | 0.30 um2 (2/0.15) | 1.09 um2 |
+| Pairs | 1.75 | 1.2 | 0.45 um2 (3/0.15) | 0.96 um2 |
+| Headers | 2.24 | 1.4 | 7.2 um2 (24/0.3) | 18.4 um2 |
+| Tails | 0.61 | 0.5 | 6.0 um2 (12/0.5) | 8.9 um2 |
+| Tap buffers | 0.19 (unloaded) | 1.5 | 0.13 um2 input, 0.46 um2 output | as loaded |
+| Shifters | 3.61 | 2.5 | 0.38 um2 input | 2.1 times today's |
+| Combiners and drivers | 0.07 | 1.0 | | unchanged |
+| Root sum of squares | about 7 | 4.4 | | |
+
+The loads' and pairs' areas sit on the ring nodes. At the same W/L, the budget's loads and pairs add about 7 and 4 fF of gate to every node (Cox about 8.4 fF/um2), which is more than the wiring that the redrawing saves, and so the range is computed with them. A header that sets the rising edge makes the loads' thresholds matter less, which is the cheaper way to their share.
+
 ## Kick not exercised by the startup bench
 
 With stage 0's kick tied off, the startup bench at tt still started from its forced latched state in 24.25 ns, against 24.28 ns with the kick. The forced state does not hold once the clamps release, so the bench does not show what the kick is for. The planted circuit fault for the startup bench therefore removes the ring's crossover at stage 0, which the bench catches (ring_start reads 1000 ns).
