@@ -42,22 +42,60 @@ xbias vdd vss en_b range c0 c1 c2 c3 c4 c5 ntail ptail tailbias
 xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5
 + bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 ring_clk tap1 ring
 cclk ring_clk vss 4f
-.subckt shifterload in vss
-xgate vss in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-cwire in vss 4f
-.ends
-xload_p0 p0 vss shifterload
-xload_p1 p1 vss shifterload
-xload_p2 p2 vss shifterload
-xload_p3 p3 vss shifterload
-xload_p4 p4 vss shifterload
-xload_p5 p5 vss shifterload
-xload_n0 n0 vss shifterload
-xload_n1 n1 vss shifterload
-xload_n2 n2 vss shifterload
-xload_n3 n3 vss shifterload
-xload_n4 n4 vss shifterload
-xload_n5 n5 vss shifterload
+
+* RING NODE WIRING
+* The drawn ring may carry at most 3 fF to the supplies on every ring node and 0.3 fF
+* between the two taps of one stage.
+cwire_p0 p0 vss 3f
+cwire_n0 n0 vss 3f
+cpair0 p0 n0 0.3f
+cwire_p1 p1 vss 3f
+cwire_n1 n1 vss 3f
+cpair1 p1 n1 0.3f
+cwire_p2 p2 vss 3f
+cwire_n2 n2 vss 3f
+cpair2 p2 n2 0.3f
+cwire_p3 p3 vss 3f
+cwire_n3 n3 vss 3f
+cpair3 p3 n3 0.3f
+cwire_p4 p4 vss 3f
+cwire_n4 n4 vss 3f
+cpair4 p4 n4 0.3f
+cwire_p5 p5 vss 3f
+cwire_n5 n5 vss 3f
+cpair5 p5 n5 0.3f
+
+* BUFFERED TAPS
+xshift0 vdd vddh vss bp0 bn0 shift_p0 shift_n0 lvlshift
+xshift1 vdd vddh vss bp1 bn1 shift_p1 shift_n1 lvlshift
+xshift2 vdd vddh vss bp2 bn2 shift_p2 shift_n2 lvlshift
+xshift3 vdd vddh vss bp3 bn3 shift_p3 shift_n3 lvlshift
+xshift4 vdd vddh vss bp4 bn4 shift_p4 shift_n4 lvlshift
+xshift5 vdd vddh vss bp5 bn5 shift_p5 shift_n5 lvlshift
+cbuf_p0 bp0 vss 4f
+cbuf_n0 bn0 vss 4f
+cbuf_p1 bp1 vss 4f
+cbuf_n1 bn1 vss 4f
+cbuf_p2 bp2 vss 4f
+cbuf_n2 bn2 vss 4f
+cbuf_p3 bp3 vss 4f
+cbuf_n3 bn3 vss 4f
+cbuf_p4 bp4 vss 4f
+cbuf_n4 bn4 vss 4f
+cbuf_p5 bp5 vss 4f
+cbuf_n5 bn5 vss 4f
+cload_p0 shift_p0 vss 5.5f
+cload_n0 shift_n0 vss 5.5f
+cload_p1 shift_p1 vss 5.5f
+cload_n1 shift_n1 vss 5.5f
+cload_p2 shift_p2 vss 5.5f
+cload_n2 shift_n2 vss 5.5f
+cload_p3 shift_p3 vss 5.5f
+cload_n3 shift_n3 vss 5.5f
+cload_p4 shift_p4 vss 5.5f
+cload_n4 shift_n4 vss 5.5f
+cload_p5 shift_p5 vss 5.5f
+cload_n5 shift_n5 vss 5.5f
 
 * POWER GATE
 xpgate vdd vddh vss en busy rst_n tap1 en_b kick en_h pgate

@@ -4,6 +4,8 @@
 xreference VDD VSS en_b loop loop pbias ntail ptail vref
 
 * CODE UNITS
+* 63 units over the 72-unit base in vref (u = 1/72). A larger unit would widen the span at ss
+* but the fast, cold crossing already steps by up to 1.9% near 250 MHz.
 xunit0_0 VDD VSS pbias c0 ntail dacunit
 xunit1_0 VDD VSS pbias c1 ntail dacunit
 xunit1_1 VDD VSS pbias c1 ntail dacunit

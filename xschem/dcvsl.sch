@@ -26,13 +26,13 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=inn}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l6 lab=outp}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=source}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {pair strong enough that the tail sets the fall at 500 uA} 140 -60 0 0 0.2 0.2 {}
+T {3/0.15 puts 2.3 fF of gate on the previous tap for 1.6 ps of interval sigma} 140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Mtail W=12 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l9 lab=ntail}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l10 lab=source}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l12 lab=VSS}
-T {L=0.5 to match the bias diode, wide for headroom at 1.62 V} 540 -60 0 0 0.2 0.2 {}
+T {L=0.5 to match the ntail diode. Wide, so that 3.2 times the diode current keeps the top of the range current-controlled at ss, 1.62 V and 85 C} 540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mloadp W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l13 lab=outn}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l14 lab=outp}
@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l18 lab=outn}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l19 lab=top}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l20 lab=VDD}
-T {W=2 so the header, not the load, limits the rise at ss. L=0.2 would cut standby leakage but slows the ring by 30% at ff} 740 -60 0 0 0.2 0.2 {}
+T {2/0.15 carries 8.4 ps of interval sigma at tt, over its share. L=0.3 slowed the ring by 20% and kept 6.6 ps. L=0.2 would cut standby leakage but slows the ring by 30% at ff} 740 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=Mhead W=24 L=0.3 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l21 lab=ptail}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l22 lab=top}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l24 lab=VDD}
-T {starves the rise at half the tail current, wide for headroom} 1140 -60 0 0 0.2 0.2 {}
+T {starves the rise at half the tail current, wide for headroom. One header for both loads: split per side it cut the loads' sigma to 1.6 ps but spread f(0) over process to 1.68 : 1} 1140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mclampp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l25 lab=en_b}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l26 lab=outp}

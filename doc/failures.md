@@ -226,3 +226,115 @@ With the synthesised logic in the standby bench, a 1 ns time step let the retain
 ## Flow timing through the kit's adder cells
 
 The first flow run mapped the ring counter's load enable onto a chain of half-adder carries, which missed setup at 400 MHz and the slow corner by 0.45 ns. The adder cells are kept out of synthesis in flow/config.mk, and setup slack is now 0.0546 ns (CI's run on a clean clone of b856292). The isolation cell sits on the platform's don't-use list, which only stops the tools from choosing it. The instance from the RTL is kept and marked don't-touch, and the flow bench fails if it is changed or buffered.
+
+## Stage and bias for the drawn load
+
+The ring nodes now carry only the next stage's inputs, their own stage and one tap buffer input, and the shifters hang on the buffer outputs. The redrawn core is held to at most 3 fF of wiring to the supplies on every ring node and 0.3 fF between the two taps of a stage. benches/ringcode.sp now carries exactly that wiring on the schematic, with the six shifters (lvlshift, 4 fF of wire on each buffer output, 5.5 fF on each shifter output) behind the tap buffers as in phasegen. After the search it walks outwards until the codes on both sides of the band where a search can end (243 to 257 MHz) are measured, and prints the largest step in that band (band_step_pct), the step from code 62 to 63 (top_step_pct) and the VDD power at its first code (power_mw, ring, tap buffers, tap inverters and tail bias). With search=0 it runs one code only, which the spread runs below use. Every figure in this section comes from that bench on the schematic (`signoff sim benches/blocks.toml ringcode --schematic`, or a renamed copy of the cells with the sizes named), with ring and tail bias on transistors and a 20 ps time step (under 0.05% from 10 ps, as the README gives for the trim bench).
+
+### Today's stage on the lighter load
+
+With today's sizes the lighter taps make the ring far too fast and widen the spread of f(0):
+
+| Corner | f(0) MHz | f(63) MHz | Code nearest 250 MHz | Largest step in the band | Step 62 to 63 |
+|---|---|---|---|---|---|
+| tt | 227.3 | 400.9 | 6 | 1.54% (codes 4 to 8) | 0.39% |
+| ss_cold | 190.6 | 301.2 | not run | | |
+| ss_hot | 191.5 | 292.6 | 28 | 0.75% (codes 23 to 33) | 0.30% |
+| ff_hot | 288.9 | not run | | | |
+
+S over the four corners is 288.9/190.6 = 1.52, and the span at ss_hot is 292.6/191.5 = 1.53, so the span is only 1.01 S. The stage saturates at ss_hot, where the step from 62 to 63 is 0.30% against a current step of 0.74%.
+
+### Attempts
+
+Each attempt is named by what it changes. f(0) and f(63) are at code 0 and 63 on the same bench, and the loads' sigma comes from the study below.
+
+| Attempt | Change | ss_hot f(0), f(63), span | ff_hot f(0) | S (ss_hot to ff_hot) | Loads' interval sigma at tt |
+|---|---|---|---|---|---|
+| A | Mntail 3 to 4.2 (ring current x0.71) | 130.7, 240.1, 1.84 | 184.4 | 1.41 | 7.0 ps |
+| A2, kept | Mntail 3 to 3.75 (ring current x0.8) | 149.3, 260.1, 1.74 | 216.0 | 1.45 | 8.4 ps |
+| E | A with the header split per side (two 12/0.3, nf 2, one per load) | 176.4, 267.1, 1.51 | 295.5 | 1.68 | 1.6 ps |
+| E3 | E with Mntail 6 (ring current x0.5) | 131.3, 210.4, 1.60 | 226.5 | 1.73 | |
+| F | A with loads 2/0.3 | | | | 6.6 ps (ring 20% slower at code 39) |
+| H | E with headers 3/1.2 and Mptail 1.5/1.2 | 125.1, 139.0, 1.11 | 264.3 | 2.11 | |
+| H2 | E with headers 6/0.6 and Mptail 3/0.6 | 177.9 at code 0, 209.8 at code 25 | | | |
+
+- Less current on the same devices is what restores the range. At lower current density the stage stays current-controlled longer at ss_hot (step 62 to 63 of 0.54% in A and 0.46% in A2, against 0.30% today), and the process term of f(0) shrinks, because at this density the VGS/R reference's process tracking matches the stage again.
+- Splitting the header per side (E) lets each header set its own rising edge, and the loads' interval sigma falls from 7.0 to 1.6 ps. It also makes the rise start with the charge held on each header's drain node, which does not follow the current, so f(I) flattens (span 1.51 at ss_hot) and the fast corner runs away (S 1.68). Less current (E3) does not cure it. Narrow, long headers (H, H2), which would hold less charge on that node, run out of headroom at ss_hot: H reaches only 139 MHz at code 63.
+- Longer loads (F) slow the ring by 20% and keep 6.6 ps of sigma.
+
+The kept design (A2) leaves every stage device as it was and changes one bias device: Mntail W=3.75 L=0.5 nf=1 (was 3), so each stage tail (12/0.5) and, through Mpsink, each header run at 3.2 and 1.6 times the DAC sum instead of 4 and 2. The base (72 units), the unit (0.84/2), the reference resistors (2 x 50.5 um) and Mptail (6/0.3) are unchanged.
+
+### Spread of f(0) by cause
+
+One cause at a time was moved from tt at code 0 (search=0, `build/var` copies of the bench with extra corners: process ss or ff at 1.8 V and 27 C, passives high or low at tt, and tt with `--at vdd` or `--at temp`). The earlier figures are those of the trim deck with the first drawing's stage and load (Trim range at slow devices, 85 C and high resistors).
+
+| Cause | Points | Earlier | Kept design (A2) |
+|---|---|---|---|
+| Process | ss / ff | 201.0 / 206.3 MHz (1.03 : 1) | 175.4 / 168.6 MHz (1.04 : 1) |
+| Passives | high / low | 171.3 / 243.5 MHz (1.42 : 1) | 142.6 / 208.9 MHz (1.47 : 1) |
+| Supply | 1.62 / 1.98 V | 197.5 / 198.0 MHz (1.00 : 1) | 169.4 / 163.9 MHz (1.03 : 1) |
+| Temperature | -20 / 85 C | 202.3 / 198.3 MHz (1.02 : 1) | 168.1 / 170.3 MHz (1.01 : 1) |
+| Mismatch, 5 samples, seed 1 | ss_hot | 3.8% sigma at tt (12.1 MHz, device by device) | 138.2 to 151.2 MHz (1.09 : 1), nominal 149.3 |
+| Mismatch, 5 samples, seed 1 | ff_hot | | 200.8 to 220.5 MHz (1.10 : 1), nominal 216.0 |
+
+The mismatch samples come from `signoff sim ... --samples 5 --seed 1` on the bench at code 0. The same samples are slow at both corners (sample 3 is 7.4% slow at ss_hot and 7.0% slow at ff_hot), so the tail bias moves f(0) by about 3.5% sigma, as it did before. At the four corners S is 216.0/144.7 = 1.49 (today's stage on the same bench: 1.52).
+
+### Interval sigma by device group
+
+The threshold of one device of stage 3 was shifted by three sigma of the kit's own mismatch term (a gate offset in a study copy of the stage, since the kit draws mismatch on the threshold only), and the twelve tap intervals were averaged over four periods at tt. A group's interval sigma is the root sum of squares of the interval shifts per sigma, over both devices of a stage for pairs and loads and halved in variance for the single tail and header. These are linear estimates of the ring's own tap intervals, without tap buffers and shifters.
+
+| Group | Device, sigma of VT | Kept design, code 27, 251 MHz | A, code 50, 277 MHz | Header split per side (E), code 39, 303 MHz | Budget |
+|---|---|---|---|---|---|
+| Cross-coupled loads | 2/0.15 PMOS, 10.7 mV | 8.4 ps | 7.0 ps | 1.6 ps | 2.5 ps |
+| Pairs | 3/0.15 NMOS, 8.3 mV | 1.6 ps | 1.5 ps | 2.1 ps | |
+| Tails | 12/0.5 NMOS, 1.5 mV | 0.8 ps | 0.6 ps | 0.2 ps | |
+| Headers | 24/0.3 PMOS, 2.2 mV (E: 12/0.3, 3.1 mV) | 3.6 ps | 3.0 ps | 3.3 ps | |
+| Pairs, tails and headers | | 4.0 ps | 3.4 ps | 3.9 ps | 2 ps |
+
+The kept stage misses both budgets, the loads by a factor of 3.4, which sizes alone would close only with about eleven times the loads' gate area (about 19 fF more gate on every tap). Only the split header brings the loads inside their share, and it costs the range (Attempts above). The headers' share needs longer headers rather than wider ones, since in strong inversion the current mismatch of a header goes as 1/(L sqrt(I)). A longer header loads ptail, and bias_start_ns is already 27.6 ns at ss_hot (below).
+
+### Tap load
+
+| Ring node load (per tap, tt, mid-swing) | Gate area | Capacitance |
+|---|---|---|
+| Next stage's pair gate (3/0.15, nf 2) | 0.45 um2 | 2.31 fF |
+| Own load's gate (2/0.15) | 0.30 um2 | 1.89 fF |
+| Own pair drain, own load drain | | 0.85 and 0.83 fF |
+| Clamp, dummy and kick drains (0.42 um each) | | 0.6 fF |
+| Tap buffer input (0.42/0.15 and 0.84/0.2) | 0.23 um2 | 1.27 fF |
+| Devices | | 7.8 fF |
+| Wiring budget, the coupling counted twice | | 3.6 fF |
+
+The device figures are cgg and the drain junctions of the kit's models at 0.9 V (scratch op run at tt). The stage's gate area is 0.45 um2 per pair device, 0.30 um2 per load, 6 um2 per tail and 7.2 um2 per header.
+
+The effective load of a tap, from the ring at code 25 and tt with 3 fF more on every ring node (245.5 against 216.4 MHz, f taken as 1/C), is about 22 fF including the wiring budget. The difference from the 11.4 fF above is the Miller share of the pair's gate-drain charge and of the cross-coupled load, whose gate sits on the complementary tap, and the gate charge outside mid-swing.
+
+### Kept design on the budgeted load
+
+| Corner or crossing | f(0) MHz | f(63) MHz | Code nearest 250 MHz | Largest step in the band (codes) | Step 62 to 63 |
+|---|---|---|---|---|---|
+| tt | 169.4 | 341.5 | 27 | 1.21% (24 to 29) | 0.61% |
+| ss_cold | 144.7 | 270.1 | 48 | 0.69% (43 to 53) | 0.44% |
+| ss_hot | 149.3 | 260.1 | 55 | 0.59% (49 to 61) | 0.46% |
+| ff_hot | 216.0 | 418.8 | 9 | 1.52% (7 to 12) | 0.56% |
+| ss_cold_rlow | 191.5 | 301.8 | 23 | 0.90% (19 to 27) | 0.28% |
+| ss_hot_rlow | 201.9 | 299.1 | 22 | 0.79% (18 to 27) | 0.27% |
+| ss_cold_hv | 144.7 | 270.1 | stopped after 7 codes | | 0.44% |
+| ss_hot_hv | 149.3 | 260.1 | 55 | 0.59% (49 to 61) | 0.46% |
+| ss_cold_hvdd | 142.4 | 323.6 | 36 | 1.29% (33 to 39) | 0.97% |
+| ff_hot_lv | 214.2 | 362.0 | 12 | 1.23% (9 to 15) | 0.42% |
+| ff_hot_lv_rhigh | 149.0 | 289.1 | 43 | 0.90% (39 to 47) | 0.63% |
+| ff_hot_rhigh | 140.3 | 304.1 | 42 | 1.09% (39 to 45) | 0.81% |
+| ff_cold | 202.4 | 452.6 | 11 | 1.94% (9 to 13) | 0.68% |
+| ff_cold_lv | 200.9 | 374.7 | 14 | 1.49% (11 to 16) | 0.44% |
+
+ss_cold_hv matched ss_cold within 0.003% at every code that it ran before it was stopped, since VDDH reaches only the shifters behind the tap buffers.
+
+- The range bounds hold at the four corners and at every crossing: f(63) is 260.1 MHz at ss_hot and 270.1 MHz at ss_cold, and f(0) is at most 216.0 MHz (ff_hot), 202.4 MHz at ff_cold. The tt search ends at code 27.
+- The step misses at the fast corners: 1.52% at ff_hot (codes 7 to 12) and 1.94% at ff_cold (codes 9 to 13), where the frequency rises 1.2 to 1.6 times as fast as the tail current. The pair fights the load that is still on, so f follows k (I - I0), as in the earlier resize. At ss_hot and ss_cold the band steps are 0.59% and 0.69%.
+- The top of the range still compresses at ss_hot (0.46% from code 62 to 63 against a current step of 0.74%), less than today's stage (0.30%). The change of stage that the compression calls for, a header per load that sets the rising edge, was tried (E, E3, H, H2) and made the range worse, so no change of topology was adopted.
+- S over corners, crossings and the ten samples is 220.5/138.2 = 1.60 (ff_hot sample 1 over ss_hot sample 3); without mismatch it is 216.0/140.3 = 1.54 (ff_hot over ff_hot_rhigh). The slowest point is ss_hot sample 3, whose span is 250.8/138.2 = 1.81, that is 1.14 S, so the quotient target is met. The window is off centre, though. f(63) at ss_hot in the five samples is 261.4, 258.9, 250.8, 257.1 and 254.6 MHz, so two samples miss 256 MHz, while the fastest f(0) leaves 10% below 244 MHz. More current does not re-centre it, because f(0) at the fast corners rises faster than f(63) at the slow ones (A to A2: 12% more current gave 17% at ff_hot's f(0) and 8.3% at ss_hot's f(63)), and a larger unit steepens the fast corners' step further.
+- Wake (`signoff sim signoff/sictap.toml startup --schematic`, with the bench's taps now carrying the same wiring and shifters): latched_start_ns is 35.2 ns at ss_cold and 34.3 ns at ss_hot, and bias_start_ns 21.5 and 27.6 ns. CI's run on a clean clone of b856292 gave 33.4 ns (ss_cold) and 27.6 ns (ss_hot) on the old tap load. Both stay under 40 ns. The latched start is 1.8 ns later at ss_cold on the smaller tail current, and the reference, which is unchanged, settles later than the 20 ns that the wake budget gives the tail.
+- power_mw at tt and code 25 is 1.35 mW (0.99 mW at ss_hot, 1.86 mW at ff_cold), against 0.8 mW. The reference and its mirrors draw a fixed current, about a fifth of the six tails' mirrored current at code 0. Charging twelve taps of 22 fF at 250 MHz takes about 0.12 mA of the 0.75 mA, so most of the ring's current flows while the pair fights the load that is still on.
+
+The range needs a stage whose f(I) is neither superlinear at the fast corners nor flattened by a fixed charge, and a tail bias whose mismatch (about 3.5% sigma of f at a fixed code, a factor of 1.10 on S) is smaller. The loads' sigma budget needs the split header or an equivalent change of topology, because sizes alone cannot reach it.
