@@ -7,7 +7,8 @@ vvddh_load vddh_load 0 {vddh}
 vvss vss 0 0
 
 * PHASE PAIR
-* Two PWL sources, each through its own kit inverter, stand in for p_k and n_k of the ring.
+* Two PWL sources, each through its own kit inverter, stand in for p_k and n_k of the ring. Each
+* drives a tap buffer with its tap inverter and about 20 um of metal 3 and 4, as in ring.
 .subckt phaseinv in out vdd vss
 * Wide, so its own mismatch stays well below the ring's phase error budget.
 xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
@@ -15,8 +16,12 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 .ends
 vsource_p source_p 0 pwl(0 {vdd} 0.1n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd} 4.1n {vdd}) r=0.1n
 vsource_n source_n 0 pwl(0 0 0.1n 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 4.1n 0) r=0.1n
-xdrive_p source_p inp vdd vss phaseinv
-xdrive_n source_n inn vdd vss phaseinv
+xdrive_p source_p tap_p vdd vss phaseinv
+xdrive_n source_n tap_n vdd vss phaseinv
+xbuffer_p vdd vss tap_p inp tapbuf
+xbuffer_n vdd vss tap_n inn tapbuf
+xinverter_p vdd vss inp spare_p tapinv
+xinverter_n vdd vss inn spare_n tapinv
 cwire_inp inp vss 4f
 cwire_inn inn vss 4f
 

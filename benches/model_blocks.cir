@@ -24,7 +24,8 @@ xreplica replica_drain ntail vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=
 
 * RING PHASES
 * Twelve PWL sources at 250 MHz, one T/12 apart, each through a bench inverter. phase_pk rises
-* at 2 ns + k T/12, and phase_nk is its complement.
+* at 2 ns + k T/12, and phase_nk is its complement. They stand in for the ring nodes, so the
+* path delays run from a ring node to a gate, through the tap buffer as in the core.
 vsource_p0 source_p0 0 pwl(0 {vdd} 0.1n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd} 4.1n {vdd}) r=0.1n td=0.000000n
 vsource_n0 source_n0 0 pwl(0 0 0.1n 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 4.1n 0) r=0.1n td=0.000000n
 vsource_p1 source_p1 0 pwl(0 {vdd} 0.1n {vdd} 1.95n {vdd} 2.05n 0 3.95n 0 4.05n {vdd} 4.1n {vdd}) r=0.1n td=0.333333n
@@ -49,27 +50,52 @@ xphase_p4 source_p4 phase_p4 vdd vss benchinv
 xphase_n4 source_n4 phase_n4 vdd vss benchinv
 xphase_p5 source_p5 phase_p5 vdd vss benchinv
 xphase_n5 source_n5 phase_n5 vdd vss benchinv
-* the tap wire to each shifter
-cwire_phase_p0 phase_p0 vss 4f
-cwire_phase_n0 phase_n0 vss 4f
-cwire_phase_p1 phase_p1 vss 4f
-cwire_phase_n1 phase_n1 vss 4f
-cwire_phase_p2 phase_p2 vss 4f
-cwire_phase_n2 phase_n2 vss 4f
-cwire_phase_p3 phase_p3 vss 4f
-cwire_phase_n3 phase_n3 vss 4f
-cwire_phase_p4 phase_p4 vss 4f
-cwire_phase_n4 phase_n4 vss 4f
-cwire_phase_p5 phase_p5 vss 4f
-cwire_phase_n5 phase_n5 vss 4f
+* TAP BUFFERS
+* Each buffer output carries its tap inverter and about 20 um of metal 3 and 4 to the shifter.
+xbuffer_p0 vdd vss phase_p0 buf_p0 tapbuf
+xbuffer_n0 vdd vss phase_n0 buf_n0 tapbuf
+xbuffer_p1 vdd vss phase_p1 buf_p1 tapbuf
+xbuffer_n1 vdd vss phase_n1 buf_n1 tapbuf
+xbuffer_p2 vdd vss phase_p2 buf_p2 tapbuf
+xbuffer_n2 vdd vss phase_n2 buf_n2 tapbuf
+xbuffer_p3 vdd vss phase_p3 buf_p3 tapbuf
+xbuffer_n3 vdd vss phase_n3 buf_n3 tapbuf
+xbuffer_p4 vdd vss phase_p4 buf_p4 tapbuf
+xbuffer_n4 vdd vss phase_n4 buf_n4 tapbuf
+xbuffer_p5 vdd vss phase_p5 buf_p5 tapbuf
+xbuffer_n5 vdd vss phase_n5 buf_n5 tapbuf
+xinverter_p0 vdd vss buf_p0 spare_p0 tapinv
+xinverter_n0 vdd vss buf_n0 spare_n0 tapinv
+xinverter_p1 vdd vss buf_p1 spare_p1 tapinv
+xinverter_n1 vdd vss buf_n1 spare_n1 tapinv
+xinverter_p2 vdd vss buf_p2 spare_p2 tapinv
+xinverter_n2 vdd vss buf_n2 spare_n2 tapinv
+xinverter_p3 vdd vss buf_p3 spare_p3 tapinv
+xinverter_n3 vdd vss buf_n3 spare_n3 tapinv
+xinverter_p4 vdd vss buf_p4 spare_p4 tapinv
+xinverter_n4 vdd vss buf_n4 spare_n4 tapinv
+xinverter_p5 vdd vss buf_p5 spare_p5 tapinv
+xinverter_n5 vdd vss buf_n5 spare_n5 tapinv
+cwire_p0 buf_p0 vss 4f
+cwire_n0 buf_n0 vss 4f
+cwire_p1 buf_p1 vss 4f
+cwire_n1 buf_n1 vss 4f
+cwire_p2 buf_p2 vss 4f
+cwire_n2 buf_n2 vss 4f
+cwire_p3 buf_p3 vss 4f
+cwire_n3 buf_n3 vss 4f
+cwire_p4 buf_p4 vss 4f
+cwire_n4 buf_n4 vss 4f
+cwire_p5 buf_p5 vss 4f
+cwire_n5 buf_n5 vss 4f
 
 * SHIFTERS
-xshift0 vdd vddh vss phase_p0 phase_n0 P0 Pb0 lvlshift
-xshift1 vdd vddh vss phase_p1 phase_n1 P1 Pb1 lvlshift
-xshift2 vdd vddh vss phase_p2 phase_n2 P2 Pb2 lvlshift
-xshift3 vdd vddh vss phase_p3 phase_n3 P3 Pb3 lvlshift
-xshift4 vdd vddh vss phase_p4 phase_n4 P4 Pb4 lvlshift
-xshift5 vdd vddh vss phase_p5 phase_n5 P5 Pb5 lvlshift
+xshift0 vdd vddh vss buf_p0 buf_n0 P0 Pb0 lvlshift
+xshift1 vdd vddh vss buf_p1 buf_n1 P1 Pb1 lvlshift
+xshift2 vdd vddh vss buf_p2 buf_n2 P2 Pb2 lvlshift
+xshift3 vdd vddh vss buf_p3 buf_n3 P3 Pb3 lvlshift
+xshift4 vdd vddh vss buf_p4 buf_n4 P4 Pb4 lvlshift
+xshift5 vdd vddh vss buf_p5 buf_n5 P5 Pb5 lvlshift
 
 * COMBINERS, DRIVERS AND GATE LOADS
 * en_h is tied high, because only the running edges are measured.

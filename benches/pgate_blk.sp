@@ -7,6 +7,7 @@
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
+vvddh_shift vddh_shift 0 {vddh}
 vvss vss 0 0
 
 * STIMULI
@@ -29,22 +30,40 @@ xbias vdd vss en_b range c0 c1 c2 c3 c4 c5 ntail ptail tailbias
 xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5
 + bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 ring_clk tap1 ring
 cclk ring_clk vss 4f
-.subckt shifterload in vss
-xgate vss in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-cwire in vss 4f
-.ends
-xload_p0 p0 vss shifterload
-xload_p1 p1 vss shifterload
-xload_p2 p2 vss shifterload
-xload_p3 p3 vss shifterload
-xload_p4 p4 vss shifterload
-xload_p5 p5 vss shifterload
-xload_n0 n0 vss shifterload
-xload_n1 n1 vss shifterload
-xload_n2 n2 vss shifterload
-xload_n3 n3 vss shifterload
-xload_n4 n4 vss shifterload
-xload_n5 n5 vss shifterload
+* The six shifters load the buffer outputs as in phasegen, with their tap wires and one
+* combiner pin and its wire on each output. Their outputs are shifted_p and shifted_n,
+* because SPICE names are case-blind and P0 would be the ring's p0. They run from their
+* own VDDH source, so the VDDH current below is pgate's.
+cwire_p0 bp0 vss 4f
+cwire_p1 bp1 vss 4f
+cwire_p2 bp2 vss 4f
+cwire_p3 bp3 vss 4f
+cwire_p4 bp4 vss 4f
+cwire_p5 bp5 vss 4f
+cwire_n0 bn0 vss 4f
+cwire_n1 bn1 vss 4f
+cwire_n2 bn2 vss 4f
+cwire_n3 bn3 vss 4f
+cwire_n4 bn4 vss 4f
+cwire_n5 bn5 vss 4f
+xshift0 vdd vddh_shift vss bp0 bn0 shifted_p0 shifted_n0 lvlshift
+xshift1 vdd vddh_shift vss bp1 bn1 shifted_p1 shifted_n1 lvlshift
+xshift2 vdd vddh_shift vss bp2 bn2 shifted_p2 shifted_n2 lvlshift
+xshift3 vdd vddh_shift vss bp3 bn3 shifted_p3 shifted_n3 lvlshift
+xshift4 vdd vddh_shift vss bp4 bn4 shifted_p4 shifted_n4 lvlshift
+xshift5 vdd vddh_shift vss bp5 bn5 shifted_p5 shifted_n5 lvlshift
+cload_p0 shifted_p0 vss 5.5f
+cload_n0 shifted_n0 vss 5.5f
+cload_p1 shifted_p1 vss 5.5f
+cload_n1 shifted_n1 vss 5.5f
+cload_p2 shifted_p2 vss 5.5f
+cload_n2 shifted_n2 vss 5.5f
+cload_p3 shifted_p3 vss 5.5f
+cload_n3 shifted_n3 vss 5.5f
+cload_p4 shifted_p4 vss 5.5f
+cload_n4 shifted_n4 vss 5.5f
+cload_p5 shifted_p5 vss 5.5f
+cload_n5 shifted_n5 vss 5.5f
 
 * POWER GATE
 * en_h drives the six combiners' enables, about 20 fF with wire.
@@ -62,7 +81,7 @@ cenh_off en_h_off vss 20f
 
 .control
 set num_threads=1
-save vdd vddh en busy rst_n tap1 en_b kick en_h en_h_off i(vvddh)
+save vdd vddh en busy rst_n tap1 en_b kick en_h en_h_off i(vvddh) p0 shifted_p0 shifted_p5 shifted_n0
 tran 5p 280n
 
 let half = v(vdd)[0]/2
@@ -191,5 +210,36 @@ meas tran enh_unpowered max v(en_h_off) from=15n to=280n
 echo "en_h with VDD absent, largest $&enh_unpowered"
 let unpowered_ok = enh_unpowered lt 0.1*v(vddh)[0]
 echo "unpowered_ok = $&unpowered_ok"
+* DRAIN-GATE WINDOW
+* Every en_h edge must reach the combiners between P5 rising (CG5 falls, DG rises) and the
+* next Pb0 falling (DG falls, CG1 rises). Each margin is taken at the shifter outputs.
+let window_ok = 1
+let margin_min_ps = 1e6
+foreach edge tenh tbusy_down tbusy_up tsleep_enh tagain
+  let at = $edge
+  let from = at - 5n
+  let p5_before = -1
+  let pb0_after = -1
+  meas tran p5_before when v(shifted_p5)=halfh rise=last from=$&from to=$&at
+  meas tran pb0_after when v(shifted_n0)=halfh fall=1 from=$&at
+  let early_ps = (at - p5_before)*1e12
+  let late_ps = (pb0_after - at)*1e12
+  echo "en_h edge $edge: after P5 rising $&early_ps ps, before Pb0 falling $&late_ps ps"
+  let window_ok = window_ok and (at gt 0) and (p5_before gt 0) and (pb0_after gt at)
+  let margin_min_ps = min(margin_min_ps, min(early_ps, late_ps))
+end
+echo "window_margin_ps = $&margin_min_ps"
+echo "window_ok = $&window_ok"
+
+* SHIFTER PHASE
+* P0 must follow the rise of the ring's p0 within a quarter period, so Pk is in phase with pk.
+let p0_rise = -1
+let shifted_rise = -1
+meas tran p0_rise when v(p0)=half rise=1 from=250n
+meas tran shifted_rise when v(shifted_p0)=halfh rise=1 from=p0_rise
+let p0_to_shifter_ps = (shifted_rise - p0_rise)*1e12
+echo "p0_to_shifter_ps = $&p0_to_shifter_ps"
+let phase_ok = (p0_rise gt 0) and (p0_to_shifter_ps gt 0) and (p0_to_shifter_ps lt 0.25e12/(ring_mhz*1e6))
+echo "phase_ok = $&phase_ok"
 .endc
 .end

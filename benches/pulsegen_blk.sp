@@ -38,36 +38,65 @@ xphase_p4 source_p4 phase_p4 vdd vss phaseinv
 xphase_n4 source_n4 phase_n4 vdd vss phaseinv
 xphase_p5 source_p5 phase_p5 vdd vss phaseinv
 xphase_n5 source_n5 phase_n5 vdd vss phaseinv
-cwire_phase_p0 phase_p0 vss 4f
-cwire_phase_n0 phase_n0 vss 4f
-cwire_phase_p1 phase_p1 vss 4f
-cwire_phase_n1 phase_n1 vss 4f
-cwire_phase_p2 phase_p2 vss 4f
-cwire_phase_n2 phase_n2 vss 4f
-cwire_phase_p3 phase_p3 vss 4f
-cwire_phase_n3 phase_n3 vss 4f
-cwire_phase_p4 phase_p4 vss 4f
-cwire_phase_n4 phase_n4 vss 4f
-cwire_phase_p5 phase_p5 vss 4f
-cwire_phase_n5 phase_n5 vss 4f
+
+* TAP BUFFERS
+* phase_pk and phase_nk stand in for the ring nodes. Each drives a tap buffer as in ring, and
+* each buffer output carries its tap inverter and about 20 um of metal 3 and 4 to the shifter.
+xbuffer_p0 vdd vss phase_p0 buf_p0 tapbuf
+xbuffer_n0 vdd vss phase_n0 buf_n0 tapbuf
+xbuffer_p1 vdd vss phase_p1 buf_p1 tapbuf
+xbuffer_n1 vdd vss phase_n1 buf_n1 tapbuf
+xbuffer_p2 vdd vss phase_p2 buf_p2 tapbuf
+xbuffer_n2 vdd vss phase_n2 buf_n2 tapbuf
+xbuffer_p3 vdd vss phase_p3 buf_p3 tapbuf
+xbuffer_n3 vdd vss phase_n3 buf_n3 tapbuf
+xbuffer_p4 vdd vss phase_p4 buf_p4 tapbuf
+xbuffer_n4 vdd vss phase_n4 buf_n4 tapbuf
+xbuffer_p5 vdd vss phase_p5 buf_p5 tapbuf
+xbuffer_n5 vdd vss phase_n5 buf_n5 tapbuf
+xinverter_p0 vdd vss buf_p0 spare_p0 tapinv
+xinverter_n0 vdd vss buf_n0 spare_n0 tapinv
+xinverter_p1 vdd vss buf_p1 spare_p1 tapinv
+xinverter_n1 vdd vss buf_n1 spare_n1 tapinv
+xinverter_p2 vdd vss buf_p2 spare_p2 tapinv
+xinverter_n2 vdd vss buf_n2 spare_n2 tapinv
+xinverter_p3 vdd vss buf_p3 spare_p3 tapinv
+xinverter_n3 vdd vss buf_n3 spare_n3 tapinv
+xinverter_p4 vdd vss buf_p4 spare_p4 tapinv
+xinverter_n4 vdd vss buf_n4 spare_n4 tapinv
+xinverter_p5 vdd vss buf_p5 spare_p5 tapinv
+xinverter_n5 vdd vss buf_n5 spare_n5 tapinv
+cwire_p0 buf_p0 vss 4f
+cwire_n0 buf_n0 vss 4f
+cwire_p1 buf_p1 vss 4f
+cwire_n1 buf_n1 vss 4f
+cwire_p2 buf_p2 vss 4f
+cwire_n2 buf_n2 vss 4f
+cwire_p3 buf_p3 vss 4f
+cwire_n3 buf_n3 vss 4f
+cwire_p4 buf_p4 vss 4f
+cwire_n4 buf_n4 vss 4f
+cwire_p5 buf_p5 vss 4f
+cwire_n5 buf_n5 vss 4f
 
 * GATE ENABLE
-* en_h is driven like pgate's output stage. It falls at about the latest time pgate allows, 1.1 ns after
-* the ring's p1 falls at 28.33 ns, which leaves the least time for the gating before Pb0 falls at 30 ns.
+* en_h is driven like pgate's output stage. It falls at about the latest time pgate allows, 1.2 ns after
+* the ring's n1 rises at 28.33 ns (tap buffer, tap inverter and pgate at ss_cold), which leaves the least
+* time for the gating before Pb0 falls after 30 ns.
 .subckt enableinv in out vddh vss
 xn out in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xp out in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 .ends
-vsource_en source_en 0 pwl(0 0 28.95n 0 29.05n {vddh})
+vsource_en source_en 0 pwl(0 0 29.05n 0 29.15n {vddh})
 xenable source_en en_h vddh_pulse vss enableinv
 
 * SHIFTERS
-xshift0 vdd vddh_shift vss phase_p0 phase_n0 P0 Pb0 lvlshift
-xshift1 vdd vddh_shift vss phase_p1 phase_n1 P1 Pb1 lvlshift
-xshift2 vdd vddh_shift vss phase_p2 phase_n2 P2 Pb2 lvlshift
-xshift3 vdd vddh_shift vss phase_p3 phase_n3 P3 Pb3 lvlshift
-xshift4 vdd vddh_shift vss phase_p4 phase_n4 P4 Pb4 lvlshift
-xshift5 vdd vddh_shift vss phase_p5 phase_n5 P5 Pb5 lvlshift
+xshift0 vdd vddh_shift vss buf_p0 buf_n0 P0 Pb0 lvlshift
+xshift1 vdd vddh_shift vss buf_p1 buf_n1 P1 Pb1 lvlshift
+xshift2 vdd vddh_shift vss buf_p2 buf_n2 P2 Pb2 lvlshift
+xshift3 vdd vddh_shift vss buf_p3 buf_n3 P3 Pb3 lvlshift
+xshift4 vdd vddh_shift vss buf_p4 buf_n4 P4 Pb4 lvlshift
+xshift5 vdd vddh_shift vss buf_p5 buf_n5 P5 Pb5 lvlshift
 
 * PULSEGEN AND GATE LOADS
 .include spice/pulsegen.spice

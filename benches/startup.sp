@@ -42,22 +42,23 @@ xbias vdd vss en_b range c0 c1 c2 c3 c4 c5 ntail ptail tailbias
 xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5
 + bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 ring_clk tap1 ring
 cclk ring_clk vss 4f
-.subckt shifterload in vss
-xgate vss in vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+* Each buffer output carries a shifter's thin input device and its wire.
+.subckt shifterinput in vss
+xgate vss in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
 cwire in vss 4f
 .ends
-xload_p0 p0 vss shifterload
-xload_p1 p1 vss shifterload
-xload_p2 p2 vss shifterload
-xload_p3 p3 vss shifterload
-xload_p4 p4 vss shifterload
-xload_p5 p5 vss shifterload
-xload_n0 n0 vss shifterload
-xload_n1 n1 vss shifterload
-xload_n2 n2 vss shifterload
-xload_n3 n3 vss shifterload
-xload_n4 n4 vss shifterload
-xload_n5 n5 vss shifterload
+xload_p0 bp0 vss shifterinput
+xload_p1 bp1 vss shifterinput
+xload_p2 bp2 vss shifterinput
+xload_p3 bp3 vss shifterinput
+xload_p4 bp4 vss shifterinput
+xload_p5 bp5 vss shifterinput
+xload_n0 bn0 vss shifterinput
+xload_n1 bn1 vss shifterinput
+xload_n2 bn2 vss shifterinput
+xload_n3 bn3 vss shifterinput
+xload_n4 bn4 vss shifterinput
+xload_n5 bn5 vss shifterinput
 
 * POWER GATE
 xpgate vdd vddh vss en busy rst_n tap1 en_b kick en_h pgate

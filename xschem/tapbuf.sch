@@ -30,3 +30,5 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l13 lab=mid}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l14 lab=out}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l16 lab=VDD}
+T {Second stage at twice the first for about 11 fF: shifter Minp 2.5/0.15, one tap inverter, 4 fF of wire.
+Rise delay is within 1% of its least from W=0.84 to 1.26; a wider stage loads the first, which sets the mismatch.} 540 60 0 0 0.2 0.2 {}

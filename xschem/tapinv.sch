@@ -19,3 +19,4 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l6 lab=out}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
+T {Smallest devices, so it adds about 2 fF to its buffer. 65 ps at tt and 105 ps at ss_cold into ring_clk or tap1} 340 -60 0 0 0.2 0.2 {}

@@ -226,3 +226,50 @@ With the synthesised logic in the standby bench, a 1 ns time step let the retain
 ## Flow timing through the kit's adder cells
 
 The first flow run mapped the ring counter's load enable onto a chain of half-adder carries, which missed setup at 400 MHz and the slow corner by 0.45 ns. The adder cells are kept out of synthesis in flow/config.mk, and setup slack is now 0.0546 ns (CI's run on a clean clone of b856292). The isolation cell sits on the platform's don't-use list, which only stops the tools from choosing it. The instance from the RTL is kept and marked don't-touch, and the flow bench fails if it is changed or buffered.
+
+## Buffered taps: mismatch, shifter timing and the pgate bench
+
+Every ring node now drives one tap buffer, and every buffer output drives its shifter input (Minp or Minn, 2.5/0.15), one tap inverter and about 4 fF of metal 3 and 4. The buffer's first stage stays at 0.42/0.15 and 0.84/0.2, because the stage sizing counts on its gate load. The load on each buffer output is about 11 fF (about 4 fF of shifter gate, 2 fF of tap inverter, 4 fF of wire and the buffer's own drains, estimated from the device sizes).
+
+The second stage was swept on a scratch deck, one buffer driven by a ring-like edge (0 to VDD in 150 ps) with that load (schematic):
+
+| Second stage (NMOS/PMOS W) | Rise delay, tt | Fall delay, tt | Rise delay, ss_cold | Fall delay, ss_cold |
+|---|---|---|---|---|
+| 0.84/1.68 | 133.1 ps | 139.4 ps | 189.5 ps | 197.3 ps |
+| 1.05/2.1 | 132.1 ps | 145.4 ps | 186.6 ps | 208.5 ps |
+| 1.26/2.52 | 133.6 ps | 152.4 ps | 188.0 ps | 220.4 ps |
+| 1.68/3.36 | 139.6 ps | 168.4 ps | 196.4 ps | 247.2 ps |
+
+The rise, which starts P and Pb of every shifter, is flat from 0.84 to 1.26, so the second stage stays at 0.84/0.15 and 1.68/0.2. The tap inverter stays at the smallest size (0.42/0.15, 0.84/0.2) and delays tap1 by 65 ps at tt and 105 ps at ss_cold. In the ring (scratch deck of tail bias and ring at code 32, shifter inputs as gates, schematic) the buffer delays p1 by 137 ps rising and 153 ps falling at tt, and by 210 and 219 ps at ss_cold.
+
+The buffers miss their share of the interval sigma by a factor of five. A scratch deck with twelve buffers, their tap inverters and wires and the six shifters, driven by ideal ring-like taps so that only the buffers and shifters draw mismatch, gave at tt (seed 7, 20 samples, sigma as in the per-group study above):
+
+| Buffer (first stage, second stage) | One buffer's delay sigma | Interval sigma, buffers | Interval sigma, shifters |
+|---|---|---|---|
+| 0.42/0.84, 0.42/0.84 | 5.2 ps | 7.6 ps | 3.3 ps |
+| 0.42/0.84, 0.63/1.26 | 5.1 ps | 7.3 ps | 2.6 ps |
+| 0.42/0.84, 0.84/1.68 (kept) | 5.7 ps | 8.4 ps | 2.4 ps |
+| 0.42/0.84, 2.1/4.2 | 7.5 ps | 10.7 ps | 2.1 ps |
+| 0.84/1.68, 1.26/2.52 | 2.1 ps | 3.0 ps | 2.2 ps |
+| 1.68/3.36, 1.68/3.36 | 1.1 ps | 1.6 ps | 2.1 ps |
+
+With seed 11 and 40 samples, 0.63/1.26 and 0.84/1.68 gave 7.5 and 7.7 ps, so the second stage does not set the spread. The first stage does, because its threshold mismatch is read against the slow ring edge. The budget of 1.5 ps needs a first stage of about 1.68/0.15 and 3.36/0.2, which puts about four times the planned gate on every ring node, so the buffer's gate area has to enter the tap load before the stage's range is computed. The shifters, now driven full-swing, come to 2.1 to 2.6 ps against their 2.5 ps budget (3.6 ps from the ring nodes).
+
+The full-swing input also moved the shifter's own timing. From the buffer output, P rises after 186 ps and Pb falls after 263 ps at tt, so Pb falls 77 ps after P where it fell about 105 ps after P from the ring node. In the wake bench at tt on the schematic (phasegen on the schematic), the ring at code 0 runs at 282.6 MHz, because the shifter inputs have left the ring nodes, so the search ends at code 0, every CG is about 253 ps wide against T/12 of 295 ps, and the bench counts 369 runts and no wake (wake_ns 999). wake_parked holds (0 gate faults). pulsegen_blk, whose phases now pass through tap buffers at 250 MHz, shows the same shift at tt (schematic): every width is 302.6 ps and s is -30.7 ps between collection gates, -34.3 ps at CG5-DG and -36.7 ps at DG-CG1, against 326 to 342 ps and a target of -3 ps before. The widths stay inside their row, with 10 ps to spare. en_h, now 1.13 ns after p1 falls, still gates every output (CG at most 0.006% and DG at least 99.99% of VDDH). The stage and bias resize must bring the schematic ring back to 250 MHz before widths and runts mean anything, and Mmidp has to be balanced again for the full-swing input.
+
+pgate_blk now carries the six shifters on the buffer outputs and measures each en_h edge against the drain-gate window at the shifter outputs (after P5 rises and before Pb0 falls). Its first run named the shifter outputs P0 to P5, which SPICE took for the ring's p0 to p5, so the ring never started. The outputs are now shifted_p and shifted_n. The run (schematic) gives:
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| Ring at the end | 433.1 MHz | 337.1 MHz |
+| Shortest margin of an en_h edge inside the window | 396.7 ps | 377.2 ps |
+| p0 rising to P0 rising | 321.5 ps | 471.4 ps |
+| en_h rise after tap1 falls, at wake | 622 ps | 1020 ps |
+| en_h fall after tap1 falls, busy | 773 ps | 1106 ps |
+| wake, busy, power-down, reset, VDD absent | all met | wake_enh_ok 0, busy_ok 0, others met |
+
+At ss_cold the two en_h edges come 20 and 106 ps later than the bench's limit of 1 ns after tap1. The tap inverter gives tap1 a slower edge than the old 0.84/1.68 buffer stage did. Each edge still lands at least 377 ps inside the window at this ring frequency, and the window only widens at 250 MHz.
+
+The startup bench with shifter-input gates on the buffer outputs gives latched_start_ns 20.5 and 29.0 ns, bias_start_ns 17.5 and 21.5 ns, reset_enh_v under 4 nV and reset_idd_ua 0.079 and 0.121 uA at tt and ss_cold (schematic).
+
+The unpowered bench at ss_cold (schematic) keeps every collection gate at most 7.44% and DG at 100% of VDDH, with en_h at most 0.005% of VDDH while VDD is absent and 99.997% just before VDD is lost. The wake bench at ss_cold and the model and lvlshift_blk benches have not yet run on the buffered taps.
