@@ -4,9 +4,11 @@ source [file join $layout_dir stage.tcl]
 source [file join $layout_dir lvlshift.tcl]
 
 # FLOORPLAN
-# Stages 0 1 2 run left to right over 5 4 3, the lower row mirrored in y so that
-# both rows share the VSS rail on the centre line. A dummy stage closes each end of
-# both rows. Each shifter sits over or under its own stage in the same column.
+# Stages 0 1 2 run left to right over 5 4 3. Every cell of the lower row is its
+# upper twin turned by 180 degrees about the column's centre, so both rows share the
+# VSS rail on the centre line and every link of the lower row is a turned copy of
+# one in the upper row. A dummy stage closes each end of both rows. Each shifter
+# sits over or under its own stage in the same column, with its two tap inverters.
 set pitch 20.0
 set stage_height 22.2
 set shifter_height 20.1
@@ -22,7 +24,10 @@ set shifter_outp_x 5.0
 set shifter_outn_x 15.0
 set kickn_xy {15.4 9.53}
 set bufp_xy {4.8 14.6}
-set centre 0.8 ;# top of the shared VSS rail, the lower row's mirror line
+set centre 0.8 ;# top of the shared VSS rail
+set shifter_inp_x 9.0
+set shifter_inn_x 12.0
+set inverter_out_xy {3.23 3.4}
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -58,6 +63,12 @@ proc via_at {cut x y} {
     foreach {layer half} [list $below $below_half $cut $cut_half $above $above_half] {
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
+}
+
+# A point of column c's upper cells seen in its lower twin, turned by 180 degrees
+proc turned {column x y} {
+    global pitch centre
+    return [list [expr {(2 * $column + 1) * $pitch - $x}] [expr {$centre - $y}]]
 }
 
 proc place {cell x y {flip ""}} {
@@ -98,12 +109,12 @@ proc tap_ring {x1 y1 x2 y2 {kind psubdiff}} {
 # stay apart. Each link steps off its output pad forwards and onto its input pad
 # from behind, so the links of one track never overlap.
 proc stage_pad {column row name} {
-    global pitch track_y centre
+    global pitch track_y
     set x [expr {$column * $pitch + ($name in {inp outp} ? 9.0 : 12.0)}]
     set offset [dict get {inp 0 inn 1 outp 2 outn 3} $name]
     set y [expr {$track_y + $offset}]
     if {$row eq "bottom"} {
-        set y [expr {$centre - $y}]
+        return [turned $column $x $y]
     }
     return [list $x $y]
 }
@@ -142,9 +153,10 @@ proc link {from_column to_column row} {
 }
 
 # The row ends close the ring through the centre line on metal 4, each wire down
-# its own pad column with a side step on the centre line that makes it as long as
-# a straight link. At the stage 0 end the pair crosses over on the input tracks.
-proc crossing {column from_row out to_row in step} {
+# its own pad column with a side step near the centre line that makes it as long
+# as a straight link. At the stage 0 end the two wires step at different heights,
+# so that they cross once, on different metals.
+proc crossing {column from_row out to_row in step {level 0.4}} {
     global pitch stub track_offset
     set straight [expr {$pitch + 2.0 * $stub + 2.0 + 2.0 * $track_offset}]
     lassign [stage_pad $column $from_row $out] x1 y1
@@ -154,30 +166,35 @@ proc crossing {column from_row out to_row in step} {
         error "crossing $out to $in: $width um side step"
     }
     set xs [expr {$x1 + $step * $width}]
-    route [list $x1 $y1 $x1 0.4 $xs 0.4 $xs $y2 $x2 $y2]
+    route [list $x1 $y1 $x1 $level $xs $level $xs $y2 $x2 $y2]
 }
 
 proc crossings {} {
     crossing 3 top outp bottom inp -1
     crossing 3 top outn bottom inn 1
-    crossing 1 bottom outp top inn -1
-    crossing 1 bottom outn top inp 1
+    crossing 1 bottom outp top inn -1 1.0
+    crossing 1 bottom outn top inp -1 -0.2
 }
 
 # TAPS
-# Every tap climbs straight from its output pad to its shifter's input pad on metal 4.
+# Each buffer output climbs on metal 4 from its pad to the shifter's input track
+# and turns inwards on metal 3 to the shifter's input pad. Its tap inverter's input
+# sits on the corner, so the shifter and the inverter share one wire.
 proc tap {column row} {
-    global stage_height gap shifter_in_y centre
-    if {$row eq "top"} {
-        set ys [expr {$stage_height + $gap + $shifter_in_y}]
-    } else {
-        set ys [expr {$centre - $stage_height - $gap - $shifter_in_y}]
-    }
-    foreach out {outp outn} {
-        lassign [stage_pad $column $row $out] xp yp
-        via_at via3 $xp $yp
-        vwire metal4 $xp $yp $ys
-        via_at via3 $xp $ys
+    global pitch stage_height gap shifter_in_y bufp_xy shifter_inp_x shifter_inn_x
+    lassign $bufp_xy xb yb
+    set ys [expr {$stage_height + $gap + $shifter_in_y}]
+    set x0 [expr {$column * $pitch}]
+    foreach {xbuf xin} [list $xb $shifter_inp_x [expr {21.0 - $xb}] $shifter_inn_x] {
+        set points [list [expr {$x0 + $xbuf}] $yb [expr {$x0 + $xbuf}] $ys [expr {$x0 + $xin}] $ys]
+        if {$row eq "bottom"} {
+            set turned_points {}
+            foreach {x y} $points {
+                lappend turned_points {*}[turned $column $x $y]
+            }
+            set points $turned_points
+        }
+        route $points
     }
 }
 
@@ -195,13 +212,19 @@ proc draw_phasegen {} {
     # CELLS
     foreach column {0 4} {
         place stage_dummy [expr {$column * $pitch}] 0
-        place stage_dummy [expr {$column * $pitch}] $centre v
+        place stage_dummy [expr {($column + 1) * $pitch}] $centre 180
     }
     foreach column {1 2 3} {
-        place stage [expr {$column * $pitch}] 0
-        place stage [expr {$column * $pitch}] $centre v
-        place lvlshift [expr {$column * $pitch}] $top_shifter_y
-        place lvlshift [expr {$column * $pitch}] $bottom_shifter_y v
+        set x [expr {$column * $pitch}]
+        set x_turned [expr {($column + 1) * $pitch}]
+        place stage $x 0
+        place stage $x_turned $centre 180
+        place lvlshift $x $top_shifter_y
+        place lvlshift $x_turned $bottom_shifter_y 180
+        place tapinv $x $top_shifter_y
+        place tapinv [expr {$x + 21.0}] $top_shifter_y h
+        place tapinv $x_turned $bottom_shifter_y 180
+        place tapinv [expr {$x - 1.0}] $bottom_shifter_y v
     }
 
     # RING
@@ -278,10 +301,9 @@ proc draw_phasegen {} {
     foreach {stage column row} {0 1 top 1 2 top 2 3 top 3 3 bottom 4 2 bottom 5 1 bottom} {
         foreach {name x} [list P $::shifter_outp_x Pb $::shifter_outn_x] {
             set xp [expr {$column * $pitch + $x}]
-            if {$row eq "top"} {
-                set yp [expr {$top_shifter_y + $shifter_out_y}]
-            } else {
-                set yp [expr {$bottom_shifter_y - $shifter_out_y}]
+            set yp [expr {$top_shifter_y + $shifter_out_y}]
+            if {$row eq "bottom"} {
+                lassign [turned $column $xp $yp] xp yp
             }
             pad_label $name$stage $xp $yp
         }
@@ -294,19 +316,26 @@ proc draw_phasegen {} {
     foreach {column row} {2 top 3 top 1 bottom 2 bottom 3 bottom} {
         set x [expr {$column * $pitch + $xk}]
         set xt [expr {$column * $pitch + 18.5}]
-        set y [expr {$row eq "top" ? $yk : $centre - $yk}]
+        set y $yk
+        if {$row eq "bottom"} {
+            lassign [turned $column $x $y] x y
+            set xt [lindex [turned $column $xt 0] 0]
+        }
         route [list $x $y $xt $y $xt 0.4]
         via_at via2 $xt 0.4
         via_at via1 $xt 0.4
     }
-    lassign $::bufp_xy xb yb
-    pad_label ring_clk [expr {$pitch + $xb}] $yb
-    pad_label tap1 [expr {2 * $pitch + $xb}] $yb
+
+    # ring_clk and tap1 come from the inverters on the n taps of stages 0 and 1.
+    lassign $::inverter_out_xy xo yo
+    pad_label ring_clk [expr {$pitch + 21.0 - $xo}] [expr {$top_shifter_y + $yo}]
+    pad_label tap1 [expr {2 * $pitch + 21.0 - $xo}] [expr {$top_shifter_y + $yo}]
 }
 
 draw_stage
 draw_stage_dummy
 draw_lvlshift
+draw_tapinv
 draw_phasegen
 units microns
 select top cell

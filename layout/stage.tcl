@@ -5,6 +5,33 @@ namespace eval stage {
     variable well 10.95   ;# lower edge of the n-well
     variable cells
     array set cells {}
+
+    # DEVICE SIZES
+    # Total width, length and finger count, as in the schematic (dcvsl, tapbuf, tapinv).
+    variable sizes {
+        tail       {12   0.5  2}
+        head       {24   0.3  4}
+        pair       {3    0.15 2}
+        load       {2    0.15 1}
+        kick       {0.42 0.15 1}
+        clamp_nmos {0.42 0.15 1}
+        clamp_pmos {0.42 0.2  1}
+        enablen    {0.42 0.15 1}
+        enablep    {0.42 0.2  1}
+        firstn     {0.42 0.15 1}
+        firstp     {0.84 0.2  1}
+        secondn    {0.84 0.15 1}
+        secondp    {1.68 0.2  1}
+        tapinv_n   {0.42 0.15 1}
+        tapinv_p   {0.84 0.2  1}
+    }
+}
+
+# PCell parameters of one entry of the size table
+proc stage::size {device} {
+    variable sizes
+    lassign [dict get $sizes $device] width length fingers
+    return [list w [expr {double($width) / $fingers}] l $length nf $fingers]
 }
 
 # HELPERS
@@ -145,15 +172,15 @@ proc stage::rail_ports {} {
 # the dummy needs them too.
 proc stage::stage_devices {} {
     variable axis
-    mos Mtail nfet_01v8 $axis 4.3 0 w 6 l 0.5 nf 2 topc 0
-    mos Mhead pfet_01v8 $axis 17.97 0 w 6 l 0.3 nf 4 botc 0
-    mos_pair Mpairn Mpairp nfet_01v8 9.695 9.8 w 1.5 l 0.15 nf 2
-    mos_pair Mloadp Mloadn pfet_01v8 9.355 13.25 w 2 l 0.15 nf 1 topc 0 botc 0
-    mos_pair Mkickp Mkickn nfet_01v8 8.43 10.185 w 0.42 l 0.15 nf 1 topc 0
-    mos_pair Mclampp Mmatchn nfet_01v8 7.43 10.185 w 0.42 l 0.15 nf 1 topc 0
-    mos_pair Mmatchp Mclampn pfet_01v8 8.33 11.87 w 0.42 l 0.2 nf 1 botc 0
-    mos Menn nfet_01v8 17.5 10.185 0 w 0.42 l 0.15 nf 1 topc 0
-    mos Menp pfet_01v8 17.5 11.87 0 w 0.42 l 0.2 nf 1 botc 0
+    mos Mtail nfet_01v8 $axis 4.3 0 {*}[size tail] topc 0
+    mos Mhead pfet_01v8 $axis 17.97 0 {*}[size head] botc 0
+    mos_pair Mpairn Mpairp nfet_01v8 9.695 9.8 {*}[size pair]
+    mos_pair Mloadp Mloadn pfet_01v8 9.355 13.25 {*}[size load] topc 0 botc 0
+    mos_pair Mkickp Mkickn nfet_01v8 8.43 10.185 {*}[size kick] topc 0
+    mos_pair Mclampp Mmatchn nfet_01v8 7.43 10.185 {*}[size clamp_nmos] topc 0
+    mos_pair Mmatchp Mclampn pfet_01v8 8.33 11.87 {*}[size clamp_pmos] botc 0
+    mos Menn nfet_01v8 17.5 10.185 0 {*}[size enablen] topc 0
+    mos Menp pfet_01v8 17.5 11.87 0 {*}[size enablep] botc 0
 
     # The PCell puts the pair's gate contacts at opposite ends. A poly bar
     # joins the fingers under the diffusion, and the top contact is left idle
@@ -171,10 +198,10 @@ proc stage::stage_devices {} {
 }
 
 proc stage::buffer_devices {} {
-    mos_pair Mfirstn_p Mfirstn_n nfet_01v8 6.43 10.34 w 0.42 l 0.15 nf 1 topc 0 botc 0
-    mos_pair Mfirstp_p Mfirstp_n pfet_01v8 6.43 11.72 w 0.84 l 0.2 nf 1 topc 0
-    mos_pair Msecondn_p Msecondn_n nfet_01v8 5.2 10.13 w 0.84 l 0.15 nf 1 topc 0 botc 0
-    mos_pair Msecondp_p Msecondp_n pfet_01v8 5.2 12.14 w 1.68 l 0.2 nf 1 topc 0
+    mos_pair Mfirstn_p Mfirstn_n nfet_01v8 6.43 10.34 {*}[size firstn] topc 0 botc 0
+    mos_pair Mfirstp_p Mfirstp_n pfet_01v8 6.43 11.72 {*}[size firstp] topc 0
+    mos_pair Msecondn_p Msecondn_n nfet_01v8 5.2 10.13 {*}[size secondn] topc 0 botc 0
+    mos_pair Msecondp_p Msecondp_n pfet_01v8 5.2 12.14 {*}[size secondp] topc 0
     both poly 6.355 10.55 6.505 11.0
     both poly 5.125 10.55 5.275 11.0
 }
@@ -334,5 +361,49 @@ proc draw_stage_dummy {} {
     stage::rect metal1 2.0 0.4 19.5 10.94
     stage::rect metal1 2.0 11.22 19.5 [expr {$stage::height - 0.4}]
     stage::rail_ports
+    return
+}
+
+# One tap inverter, drawn in the frame of the shifter that it sits in, at the
+# shifter's free lower left corner. The input lands where the buffered tap
+# reaches the shifter's inp track (4.8, 4.075), so the tap wire is shared.
+proc draw_tapinv {} {
+    stage::fresh tapinv
+    set gate 3.0
+    stage::mos Mn nfet_01v8 $gate 3.4 0 {*}[stage::size tapinv_n] topc 0 botc 0
+    stage::mos Mp pfet_01v8 $gate 5.0 0 {*}[stage::size tapinv_p] topc 0 botc 0
+
+    # gate
+    stage::rect poly 2.9 3.7 3.1 4.5
+    stage::rect poly 2.435 3.91 3.1 4.24
+    stage::polycontact 2.6 4.075
+    stage::mcon 2.6 4.075
+    stage::via1 2.6 4.075
+    stage::rect metal2 2.44 3.945 4.985 4.205
+    stage::pad in 4.8 4.075
+
+    # output
+    stage::rect metal1 3.13 3.3 3.33 5.0
+    stage::via1 3.23 3.4
+    stage::pad out 3.23 3.4
+
+    # VSS
+    stage::rect metal1 2.665 0.4 2.895 3.4
+
+    # VDD, well and well tap
+    stage::rect nwell 1.4 4.3 3.8 6.5
+    stage::rect nsubdiff 1.7 5.75 3.0 6.15
+    stage::rect li 1.8 5.78 2.9 6.12
+    stage::rect nsc 1.85 5.865 2.85 6.035
+    stage::rect viali 1.85 5.865 2.85 6.035
+    stage::rect metal1 1.7 5.75 3.0 6.15
+    stage::rect metal1 2.64 5.0 2.87 6.15
+    stage::via1_tall 2.0 5.95
+    stage::rect metal2 1.87 5.79 2.13 15.3
+
+    box values 2.665um 0.5um 2.895um 1.0um
+    stage::port_label VSS metal1
+    box values 1.87um 14.0um 2.13um 14.5um
+    stage::port_label VDD metal2
     return
 }
