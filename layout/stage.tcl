@@ -1,16 +1,17 @@
 namespace eval stage {
-    variable axis 10.5    ;# mirror axis of the two halves
-    variable height 22.2
-    variable y0 7.775     ;# centre of the inp pad
-    variable well 10.95   ;# lower edge of the n-well
     variable cells
     array set cells {}
+    variable devices
+    array set devices {}
 
     # DEVICE SIZES
-    # Total width, length and finger count, as in the schematic (dcvsl, tapbuf, tapinv).
+    # Total width, length and finger count of each device. W and L are the
+    # schematic's (dcvsl, tapbuf, tapinv). The finger count is the layout's: the
+    # tail is kept short so that the link tracks under the switching core stay
+    # close to the centre line, and LVS compares the total width.
     variable sizes {
-        tail       {12   0.5  2}
-        head       {24   0.3  4}
+        tail       {12   0.5  6}
+        head       {24   0.3  8}
         pair       {3    0.15 2}
         load       {2    0.15 1}
         kick       {0.42 0.15 1}
@@ -25,13 +26,19 @@ namespace eval stage {
         tapinv_n   {0.42 0.15 1}
         tapinv_p   {0.84 0.2  1}
     }
-}
 
-# PCell parameters of one entry of the size table
-proc stage::size {device} {
-    variable sizes
-    lassign [dict get $sizes $device] width length fingers
-    return [list w [expr {double($width) / $fingers}] l $length nf $fingers]
+    # FLOORPLAN
+    # Heights from the centre-line edge of the cell. The p and n link tracks run
+    # under the switching core between VSS shields, which the assembly draws.
+    # The core's two buses run between its n and p rows with the enable line
+    # between them.
+    variable rail 0.8
+    variable track_p 1.35
+    variable track_n 2.65
+    variable shields {0.7 2.0 3.3}
+    variable row_n 3.45        ;# lower edge of every nmos diffusion
+    variable margin 1.1        ;# cell edge to the tail and the header
+    variable slot_pitch 1.5    ;# one column of small devices
 }
 
 # HELPERS
@@ -41,17 +48,6 @@ proc stage::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc stage::mirror {x} {
-    variable axis
-    return [expr {2 * $axis - $x}]
-}
-
-# A rectangle on the outp half and its mirror image on the outn half
-proc stage::both {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [mirror $x2] $y1 [mirror $x1] $y2
-}
-
 proc stage::via1 {x y} {
     foreach layer {metal1 metal2} {
         rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -59,12 +55,24 @@ proc stage::via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Via1 with its landing turned upright, for narrow vertical straps
+# Via1 with its landing turned upright, for device strips and narrow straps
 proc stage::via1_tall {x y} {
     foreach layer {metal1 metal2} {
         rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     }
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc stage::via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc stage::via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 proc stage::mcon {x y} {
@@ -73,11 +81,12 @@ proc stage::mcon {x y} {
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Poly contact with its li landing, centred at (x, y)
+# Poly contact with its li landing and metal1, centred at (x, y)
 proc stage::polycontact {x y} {
     rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
     rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mcon $x $y
 }
 
 proc stage::port_label {name layer} {
@@ -85,39 +94,128 @@ proc stage::port_label {name layer} {
     port make
 }
 
-# Metal3 pad over its via2. The metal2 landing may be stretched to (x2, y2)
-# to reach a via1 next to the pad.
-proc stage::pad {name x y {x2 ""} {y2 ""}} {
-    if {$x2 eq ""} {set x2 $x}
-    if {$y2 eq ""} {set y2 $y}
-    rect metal2 [expr {min($x, $x2) - 0.185}] [expr {min($y, $y2) - 0.14}] \
-        [expr {max($x, $x2) + 0.185}] [expr {max($y, $y2) + 0.14}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+# Metal3 pad over a via2 on metal2, labelled as a port
+proc stage::pad {name x y} {
+    via2 $x $y
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    box values [expr {$x - 0.3}]um [expr {$y - 0.3}]um [expr {$x + 0.3}]um [expr {$y + 0.3}]um
     port_label $name metal3
 }
 
-# Place a kit PCell with its origin at (x, y). Each parameter set is
-# generated once and shared by both cells.
-proc stage::mos {name device x y orient args} {
-    variable cells
-    set key "$device $args"
-    if {![info exists cells($key)] || [cellname list exists $cells($key)] == 0} {
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$device $name {*}$args guard 0
-        set cells($key) [instance list celldef $name]
-        select cell $name
-        delete
-    }
-    box values 0 0 0 0
-    getcell $cells($key) $orient child 0 0 parent ${x}um ${y}um
-    identify $name
+proc stage::size {device} {
+    variable sizes
+    lassign [dict get $sizes $device] width length fingers
+    return [list w [expr {double($width) / $fingers}] l $length nf $fingers]
 }
 
-# A device on the outp half and its mirror image on the outn half
-proc stage::mos_pair {name_left name_right device x y args} {
-    mos $name_left $device $x $y 0 {*}$args
-    mos $name_right $device [mirror $x] $y h {*}$args
+# Width of a PCell's diffusion, generating the PCell once
+proc stage::footprint {type key} {
+    variable cells
+    set params [size $key]
+    set cell_key "$type $params"
+    if {![info exists cells($cell_key)] || [cellname list exists [lindex $cells($cell_key) 0]] == 0} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$type probe {*}$params guard 0 topc 0 botc 0
+        units microns
+        lassign [box values] bx1 by1 bx2 by2
+        # A pmos PCell carries its own well, 0.18 um beyond the diffusion.
+        set well [expr {[string match pfet* $type] ? 0.36 : 0.0}]
+        set cells($cell_key) [list [instance list celldef probe] [expr {$bx2 - $bx1 - $well}]]
+        select cell probe
+        delete
+    }
+    return [lindex $cells($cell_key) 1]
+}
+
+# Place a kit PCell without gate contacts so that its diffusion's lower left
+# corner is at (x, y), and remember its geometry under its name: diffusion
+# edges, source/drain strip centres and gate centres. Each parameter set is
+# generated once and shared by all cells.
+proc stage::device {name type key x y} {
+    variable cells
+    variable devices
+    set params [size $key]
+    set width [footprint $type $key]
+    set def [lindex $cells($type\ $params) 0]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set nf [dict get $params nf]
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [expr {$x + $width / 2.0}]um [expr {$y + $w / 2.0}]um
+    identify $name
+    set pitch [expr {($width - 0.29) / $nf}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x + 0.145 + $i * $pitch}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$x + 0.145 + ($i + 0.5) * $pitch}]
+    }
+    set devices($name) [dict create x1 $x x2 [expr {$x + $width}] y1 $y y2 [expr {$y + $w}] \
+        l $l nf $nf strips $strips gates $gates alternate [expr {$nf > 1 && $l < 0.26}]]
+    return $devices($name)
+}
+
+proc stage::get {name key} {
+    variable devices
+    return [dict get $devices($name) $key]
+}
+
+proc stage::strip {name index} {
+    return [lindex [get $name strips] $index]
+}
+
+# Metal1 on a source/drain strip, from the diffusion out to height y
+proc stage::extend {name index y} {
+    set x [strip $name $index]
+    set y1 [get $name y1]
+    set y2 [get $name y2]
+    rect metal1 [expr {$x - 0.115}] [expr {min($y, $y1)}] [expr {$x + 0.115}] [expr {max($y, $y2)}]
+}
+
+# Gate bar below or above the fingers with one contact beyond the left or right
+# end. Returns the contact's centre.
+proc stage::gate {name side end} {
+    set l [get $name l]
+    set gates [get $name gates]
+    set x1 [get $name x1]
+    set x2 [get $name x2]
+    if {$side eq "bottom"} {
+        set yc [expr {[get $name y1] - 0.28}]
+    } else {
+        set yc [expr {[get $name y2] + 0.28}]
+    }
+    set xc [expr {$end eq "left" ? $x1 - 0.3 : $x2 + 0.3}]
+    set left [expr {min([lindex $gates 0] - $l / 2.0, $xc - 0.165)}]
+    set right [expr {max([lindex $gates end] + $l / 2.0, $xc + 0.165)}]
+    rect poly $left [expr {$yc - 0.165}] $right [expr {$yc + 0.165}]
+    polycontact $xc $yc
+    return [list $xc $yc]
+}
+
+# The PCell puts the gate contacts of a short multi-finger device at alternate
+# ends. Bars over both rows of contacts and a riser beyond the left end join
+# them. Returns the riser's x.
+proc stage::gate_alternate {name} {
+    set x1 [get $name x1]
+    set y1 [get $name y1]
+    set y2 [get $name y2]
+    set gates [get $name gates]
+    set xr [expr {$x1 - 0.35}]
+    set bottom_end $xr
+    set top_end $xr
+    foreach xg $gates index [lsearch -all $gates *] {
+        if {$index % 2 == 0} {
+            set bottom_end [expr {$xg + 0.145}]
+        } else {
+            set top_end [expr {$xg + 0.145}]
+        }
+    }
+    rect metal1 [expr {$xr - 0.115}] [expr {$y1 - 0.39}] $bottom_end [expr {$y1 - 0.16}]
+    rect metal1 [expr {$xr - 0.115}] [expr {$y2 + 0.16}] $top_end [expr {$y2 + 0.39}]
+    rect metal1 [expr {$xr - 0.115}] [expr {$y1 - 0.39}] [expr {$xr + 0.115}] [expr {$y2 + 0.39}]
+    return $xr
 }
 
 # Start from an empty cell, because load reads back a copy saved earlier.
@@ -128,240 +226,361 @@ proc stage::fresh {name} {
     delete
 }
 
-# FRAME
+# STAGE
 
-proc stage::frame {} {
-    variable height
-    variable well
-    set top $height
+proc stage::draw {name dummy} {
+    variable rail
+    variable track_p
+    variable track_n
+    variable row_n
+    variable margin
+    variable slot_pitch
+    variable devices
+    array unset devices
+    fresh $name
 
-    # VSS rail and substrate taps
-    rect metal1 0 0 20 0.8
-    rect psubdiff 0 0.15 20 0.65
-    rect li 0.15 0.235 19.85 0.565
-    rect psc 0.3 0.315 19.7 0.485
-    rect viali 0.3 0.315 19.7 0.485
+    # ROWS
+    # The tail and the header share the column at the input side. The pair
+    # follows, then one column per small device, the first stage of each tap
+    # buffer last, then the enable inverter and the buffers' second stages.
+    set tail [device Mtail nfet_01v8 tail $margin $row_n]
+    set pair_w [expr {[get Mtail y2] - $row_n}]
+    set x_pair [expr {max([get Mtail x2], $margin + [footprint pfet_01v8 head]) + 0.97}]
 
-    # VDD rail, well taps and well
-    rect nwell 0 $well 20 $top
-    rect metal1 0 [expr {$top - 0.8}] 20 $top
-    rect nsubdiff 0.2 [expr {$top - 0.7}] 19.8 [expr {$top - 0.2}]
-    rect li 0.2 [expr {$top - 0.615}] 19.8 [expr {$top - 0.285}]
-    rect nsc 0.3 [expr {$top - 0.535}] 19.7 [expr {$top - 0.365}]
-    rect viali 0.3 [expr {$top - 0.535}] 19.7 [expr {$top - 0.365}]
+    device Mpairp nfet_01v8 pair $x_pair $row_n
+    set x_b [expr {[get Mpairp x2] + 0.7}]
+    device Mpairn nfet_01v8 pair $x_b $row_n
+    set top_n [expr {$row_n + [dict get [size pair] w]}]
 
-    # bias and enable lines
-    rect metal2 0 1.03 20 1.33                                    ;# ntail
-    rect metal2 0 6.45 20 6.75                                    ;# en_b
-    rect metal2 0 [expr {$top - 1.24}] 20 [expr {$top - 0.94}]    ;# ptail
-}
+    # mid channel
+    set mid_p [expr {$row_n + 0.55}]
+    set mid_n [expr {$top_n - 0.35}]
+    set bus_p [expr {$top_n + 0.7}]
+    set bus_en [expr {$bus_p + 0.6}]
+    set bus_n [expr {$bus_en + 0.6}]
+    set row_p [expr {$bus_n + 0.7}]
 
-proc stage::rail_ports {} {
-    variable height
-    box values 0.5um 0.1um 19.5um 0.7um
+    # loads over the pair drains
+    set drain_a [strip Mpairp 1]
+    set drain_b [strip Mpairn 1]
+    set load_pitch [expr {[footprint pfet_01v8 load] - 0.29}]
+    device Mloadn pfet_01v8 load [expr {$drain_a - 0.145 - $load_pitch}] $row_p
+    device Mloadp pfet_01v8 load [expr {$drain_b - 0.145}] $row_p
+    set top_p [expr {$row_p + [dict get [size load] w]}]
+
+    set head [device Mhead pfet_01v8 head $margin $row_p]
+    set top_head [expr {[get Mhead y2]}]
+
+    # small devices, one slot each, drains on the right-hand strip
+    set x [expr {max([get Mpairn x2], [get Mloadp x2]) + 0.75}]
+    set slots {}
+    foreach {nmos nkey pmos pkey} {
+        Mclampp clamp_nmos Mmatchp clamp_pmos
+        Mmatchn clamp_nmos Mclampn clamp_pmos
+        Mkickp  kick       {}      {}
+        Mkickn  kick       {}      {}
+        Mfirstn_p firstn   Mfirstp_p firstp
+        Mfirstn_n firstn   Mfirstp_n firstp
+    } {
+        device $nmos nfet_01v8 $nkey $x $row_n
+        if {$pmos ne ""} {
+            device $pmos pfet_01v8 $pkey $x $row_p
+        }
+        lappend slots $x
+        set x [expr {$x + $slot_pitch}]
+    }
+    set x_out_p [expr {$x - 0.05}]
+    set x_out_n [expr {$x_out_p + ([get Mpairn x1] - [get Mpairp x1])}]
+    set x [expr {$x_out_n + 0.85}]
+    foreach {nmos nkey pmos pkey} {
+        Menn enablen Menp enablep
+        Msecondn_p secondn Msecondp_p secondp
+        Msecondn_n secondn Msecondp_n secondp
+    } {
+        device $nmos nfet_01v8 $nkey $x $row_n
+        device $pmos pfet_01v8 $pkey $x $row_p
+        set x [expr {$x + $slot_pitch}]
+    }
+    set width [expr {[get Msecondp_n x2] + 0.45}]
+
+    # TOP LINES
+    set top_bar [expr {max($top_head, $top_p) + 0.28}]
+    set strap_top [expr {$top_bar + 0.6}]
+    set line_ptail [expr {$strap_top + 0.5}]
+    set line_ntail [expr {$line_ptail + 0.5}]
+    set line_en_b [expr {$line_ntail + 0.5}]
+    set height [expr {$line_en_b + 1.1}]
+    set vdd_y [expr {$height - 0.4}]
+
+    # FRAME
+    rect metal1 0 0 $width $rail
+    rect psubdiff 0.15 0.15 [expr {$width - 0.15}] 0.65
+    rect li 0.2 0.235 [expr {$width - 0.2}] 0.565
+    rect psc 0.3 0.315 [expr {$width - 0.3}] 0.485
+    rect viali 0.3 0.315 [expr {$width - 0.3}] 0.485
+    rect nwell 0 [expr {$row_p - 0.4}] $width $height
+    rect metal1 0 [expr {$height - 0.8}] $width $height
+    rect nsubdiff 0.2 [expr {$height - 0.7}] [expr {$width - 0.2}] [expr {$height - 0.2}]
+    rect li 0.2 [expr {$height - 0.615}] [expr {$width - 0.2}] [expr {$height - 0.285}]
+    rect nsc 0.3 [expr {$height - 0.535}] [expr {$width - 0.3}] [expr {$height - 0.365}]
+    rect viali 0.3 [expr {$height - 0.535}] [expr {$width - 0.3}] [expr {$height - 0.365}]
+    foreach y [list $line_ptail $line_ntail $line_en_b] {
+        rect metal2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+    }
+
+    if {$dummy} {
+        tie_off $height
+        box values 0.5um 0.1um [expr {$width - 0.5}]um 0.7um
+        port_label VSS metal1
+        box values 0.5um [expr {$height - 0.7}]um [expr {$width - 0.5}]um [expr {$height - 0.1}]um
+        port_label VDD metal1
+        variable geometry
+        set geometry [dict create width $width height $height]
+        return
+    }
+
+    # TAIL
+    # Sources to the rail, drains to the source strap across the pair.
+    lassign [gate Mtail bottom left] xc yc
+    rect metal1 [expr {$xc - 0.115}] $yc [expr {$xc + 0.115}] $line_ntail
+    via1_tall $xc $line_ntail
+    set source_y [expr {$row_n + 0.35}]
+    foreach xs [get Mtail strips] index [lsearch -all [get Mtail strips] *] {
+        if {$index % 2 == 0} {
+            extend Mtail $index 0.4
+        } else {
+            via1_tall $xs $source_y
+        }
+    }
+    foreach name {Mpairp Mpairn} {
+        foreach xs [get $name strips] index [lsearch -all [get $name strips] *] {
+            if {$index % 2 == 0} {
+                via1_tall $xs $source_y
+            }
+        }
+    }
+    rect metal2 [expr {[strip Mtail 1] - 0.13}] [expr {$source_y - 0.15}] \
+        [expr {[strip Mpairn end] + 0.13}] [expr {$source_y + 0.15}]
+
+    # PAIR
+    set gate_a [gate_alternate Mpairp]
+    set gate_b [gate_alternate Mpairn]
+    set drain_y [expr {$top_n - 0.35}]
+    via1_tall $drain_a $drain_y
+    rect metal2 [expr {$drain_a - 0.13}] $drain_y [expr {$drain_a + 0.13}] [expr {$bus_n + 0.15}]
+    via1_tall $drain_b $drain_y
+    rect metal2 [expr {$drain_b - 0.13}] $drain_y [expr {$drain_b + 0.13}] [expr {$bus_p + 0.15}]
+
+    # inputs, dropped from their tracks onto the gate risers
+    set bottom_pad [expr {$row_n - 0.39}]
+    foreach {xg track} [list $gate_a $track_p $gate_b $track_n] {
+        rect metal1 [expr {$xg - 0.115}] [expr {$track - 0.13}] [expr {$xg + 0.115}] $bottom_pad
+        via1 $xg $track
+        via2 $xg $track
+        rect metal3 [expr {$xg - 0.2}] [expr {$track - 0.2}] [expr {$xg + 0.2}] [expr {$track + 0.2}]
+    }
+
+    # LOADS
+    # Drains down to their buses, sources up to the top node strap, gates
+    # crossed: Mloadn's contact beyond its right end goes to outp, Mloadp's
+    # beyond its left end to outn.
+    extend Mloadn 1 $bus_n
+    via1_tall [strip Mloadn 1] $bus_n
+    extend Mloadp 0 $bus_p
+    via1_tall [strip Mloadp 0] $bus_p
+    lassign [gate Mloadn bottom right] xc yc
+    rect metal1 [expr {$xc - 0.115}] [expr {$bus_p - 0.13}] [expr {$xc + 0.115}] $yc
+    via1 $xc $bus_p
+    set bus_p_start [expr {$xc - 0.16}]
+    lassign [gate Mloadp bottom left] xc yc
+    rect metal1 [expr {$xc - 0.115}] [expr {$bus_n - 0.13}] [expr {$xc + 0.115}] $yc
+    via1 $xc $bus_n
+    extend Mloadn 0 $strap_top
+    via1_tall [strip Mloadn 0] $strap_top
+    extend Mloadp 1 $strap_top
+    via1_tall [strip Mloadp 1] $strap_top
+
+    # HEADER
+    # Drains to the top node strap, sources to VDD.
+    lassign [gate Mhead top right] xc yc
+    rect metal1 [expr {$xc - 0.115}] $yc [expr {$xc + 0.115}] $line_ptail
+    via1_tall $xc $line_ptail
+    foreach xs [get Mhead strips] index [lsearch -all [get Mhead strips] *] {
+        if {$index % 2 == 0} {
+            extend Mhead $index $vdd_y
+        } else {
+            extend Mhead $index $strap_top
+            via1_tall $xs $strap_top
+        }
+    }
+    rect metal2 [expr {[strip Mhead 1] - 0.13}] [expr {$strap_top - 0.15}] \
+        [expr {[strip Mloadp 1] + 0.13}] [expr {$strap_top + 0.15}]
+
+    # SMALL DEVICES
+    # Every source to its rail, every drain to its bus.
+    foreach name {Mclampp Mmatchn Mkickp Mkickn Mfirstn_p Mfirstn_n Menn Msecondn_p Msecondn_n} {
+        extend $name 0 0.4
+    }
+    foreach name {Mmatchp Mclampn Mfirstp_p Mfirstp_n Menp Msecondp_p Msecondp_n} {
+        extend $name 0 $vdd_y
+    }
+    foreach {name bus} [list Mclampp $bus_p Mkickp $bus_p Mmatchn $bus_n Mkickn $bus_n] {
+        extend $name 1 $bus
+        via1_tall [strip $name 1] $bus
+    }
+    foreach {name bus} [list Mmatchp $bus_p Mclampn $bus_n] {
+        extend $name 1 $bus
+        via1_tall [strip $name 1] $bus
+    }
+
+    # gates tied to VSS
+    foreach name {Mmatchn Mkickp} {
+        lassign [gate $name bottom left] xc yc
+        rect metal1 [expr {$xc - 0.115}] 0.4 [expr {$xc + 0.115}] $yc
+    }
+
+    # clamps: en_b from the top line, en from the enable inverter
+    lassign [gate Mclampp top left] xc yc
+    rect metal1 [expr {$xc - 0.115}] $yc [expr {$xc + 0.115}] $line_en_b
+    via1_tall $xc $line_en_b
+    lassign [gate Mmatchp top right] xc yc
+    rect metal1 [expr {$xc - 0.115}] $yc [expr {$xc + 0.115}] $vdd_y
+    lassign [gate Mclampn bottom left] xc yc
+    rect metal1 [expr {$xc - 0.115}] [expr {$bus_en - 0.13}] [expr {$xc + 0.115}] $yc
+    via1 $xc $bus_en
+    set bus_en_start [expr {[get Mloadn x2] + 0.6}]
+
+    # kick gate, brought out on a pad above the core
+    set kick_y [expr {$strap_top}]
+    lassign [gate Mkickn top left] xc yc
+    rect metal1 [expr {$xc - 0.115}] $yc [expr {$xc + 0.115}] $kick_y
+    via1 $xc $kick_y
+    if {!$dummy} {
+        pad kickn $xc $kick_y
+    } else {
+        via2 $xc $kick_y
+    }
+    set kick_xy [list $xc $kick_y]
+
+    # inverters: nmos gate bar on top joined in poly to the pmos gate
+    foreach {nmos pmos input output} [list \
+            Mfirstn_p Mfirstp_p $bus_p $mid_p \
+            Mfirstn_n Mfirstp_n $bus_n $mid_n \
+            Menn Menp {} $bus_en \
+            Msecondn_p Msecondp_p $mid_p bufp \
+            Msecondn_n Msecondp_n $mid_n bufn] {
+        set xg [lindex [get $nmos gates] 0]
+        rect poly [expr {$xg - 0.1}] [expr {[get $nmos y2] + 0.1}] [expr {$xg + 0.1}] [expr {[get $pmos y1] - 0.1}]
+        set xd [expr {([strip $nmos 1] + [strip $pmos 1]) / 2.0}]
+        rect metal1 [expr {$xd - 0.14}] [get $nmos y2] [expr {$xd + 0.14}] [get $pmos y1]
+        extend $nmos 1 [get $nmos y2]
+        extend $pmos 1 [get $pmos y1]
+        if {$input ne ""} {
+            lassign [gate $nmos top left] xc yc
+            rect metal1 [expr {$xc - 0.115}] [expr {min($yc, $input) - 0.13}] [expr {$xc + 0.115}] [expr {max($yc, $input) + 0.13}]
+            via1 $xc $input
+        } else {
+            lassign [gate $pmos top left] xc yc
+            rect metal1 [expr {$xc - 0.115}] $yc [expr {$xc + 0.115}] $line_en_b
+            via1_tall $xc $line_en_b
+        }
+        if {$output eq "bufp" || $output eq "bufn"} {
+            set yb [expr {$top_p + 0.5}]
+            extend $pmos 1 $yb
+            via1 [strip $pmos 1] $yb
+            if {!$dummy} {
+                pad $output [strip $pmos 1] $yb
+            }
+        } else {
+            via1 $xd $output
+        }
+        set reach($output) $xd
+    }
+
+    # BUSES
+    rect metal2 $bus_p_start [expr {$bus_p - 0.15}] [expr {$x_out_p + 0.2}] [expr {$bus_p + 0.15}]
+    rect metal2 [expr {$drain_a - 0.13}] [expr {$bus_n - 0.15}] [expr {$x_out_n + 0.2}] [expr {$bus_n + 0.15}]
+    rect metal2 $bus_en_start [expr {$bus_en - 0.15}] [expr {$reach($bus_en) + 0.16}] [expr {$bus_en + 0.15}]
+    rect metal2 [expr {$reach($mid_p) - 0.16}] [expr {$mid_p - 0.15}] [expr {[lindex [gate_contact_x Msecondn_p] 0] + 0.16}] [expr {$mid_p + 0.15}]
+    rect metal2 [expr {$reach($mid_n) - 0.16}] [expr {$mid_n - 0.15}] [expr {[lindex [gate_contact_x Msecondn_n] 0] + 0.16}] [expr {$mid_n + 0.15}]
+
+    # OUTPUTS
+    # Each bus drops on metal 4 to its link track beside the core.
+    foreach {xo bus track name} [list $x_out_p $bus_p $track_p outp $x_out_n $bus_n $track_n outn] {
+        via2 $xo $bus
+        via3 $xo $bus
+        rect metal3 [expr {$xo - 0.25}] [expr {$bus - 0.25}] [expr {$xo + 0.25}] [expr {$bus + 0.25}]
+        rect metal4 [expr {$xo - 0.15}] [expr {$track - 0.15}] [expr {$xo + 0.15}] [expr {$bus + 0.15}]
+        via3 $xo $track
+        rect metal3 [expr {$xo - 0.3}] [expr {$track - 0.2}] [expr {$xo + 0.3}] [expr {$track + 0.2}]
+        box values [expr {$xo - 0.3}]um [expr {$track - 0.15}]um [expr {$xo + 0.3}]um [expr {$track + 0.15}]um
+        if {!$dummy} {
+            port_label $name metal3
+        }
+    }
+    foreach {xg track name} [list $gate_a $track_p inp $gate_b $track_n inn] {
+        box values [expr {$xg - 0.2}]um [expr {$track - 0.2}]um [expr {$xg + 0.2}]um [expr {$track + 0.2}]um
+        if {!$dummy} {
+            port_label $name metal3
+        }
+    }
+
+    # PORTS
+    box values 0.5um 0.1um [expr {$width - 0.5}]um 0.7um
     port_label VSS metal1
-    box values 0.5um [expr {$height - 0.7}]um 19.5um [expr {$height - 0.1}]um
+    box values 0.5um [expr {$height - 0.7}]um [expr {$width - 0.5}]um [expr {$height - 0.1}]um
     port_label VDD metal1
+    foreach {name y} [list ntail $line_ntail ptail $line_ptail en_b $line_en_b] {
+        box values 0.5um [expr {$y - 0.1}]um [expr {$width - 0.5}]um [expr {$y + 0.1}]um
+        port_label $name metal2
+    }
+
+    variable geometry
+    set geometry [dict create width $width height $height \
+        inp [list $gate_a $track_p] inn [list $gate_b $track_n] \
+        outp [list $x_out_p $track_p] outn [list $x_out_n $track_n] \
+        kickn $kick_xy bufp [list [strip Msecondp_p 1] [expr {$top_p + 0.5}]] \
+        bufn [list [strip Msecondp_n 1] [expr {$top_p + 0.5}]] \
+        ntail $line_ntail ptail $line_ptail en_b $line_en_b]
+    return
 }
 
-# DEVICES
-
-# The pair sits on top of the tail and the loads under the header, so that
-# each output runs straight up from its pair drain to its load drain. Poly
-# joins and gate contacts that the PCells leave out are drawn here, because
-# the dummy needs them too.
-proc stage::stage_devices {} {
-    variable axis
-    mos Mtail nfet_01v8 $axis 4.3 0 {*}[size tail] topc 0
-    mos Mhead pfet_01v8 $axis 17.97 0 {*}[size head] botc 0
-    mos_pair Mpairn Mpairp nfet_01v8 9.695 9.8 {*}[size pair]
-    mos_pair Mloadp Mloadn pfet_01v8 9.355 13.25 {*}[size load] topc 0 botc 0
-    mos_pair Mkickp Mkickn nfet_01v8 8.43 10.185 {*}[size kick] topc 0
-    mos_pair Mclampp Mmatchn nfet_01v8 7.43 10.185 {*}[size clamp_nmos] topc 0
-    mos_pair Mmatchp Mclampn pfet_01v8 8.33 11.87 {*}[size clamp_pmos] botc 0
-    mos Menn nfet_01v8 17.5 10.185 0 {*}[size enablen] topc 0
-    mos Menp pfet_01v8 17.5 11.87 0 {*}[size enablep] botc 0
-
-    # The PCell puts the pair's gate contacts at opposite ends. A poly bar
-    # joins the fingers under the diffusion, and the top contact is left idle
-    # with metal added for minimum area.
-    both poly 9.29 8.61 10.01 8.93
-    both metal1 9.79 10.71 10.2 10.94
-
-    # load gates, crossed under the output risers
-    rect poly 9.28 11.305 9.43 12.12
-    rect poly 9.28 11.305 10.2 11.475
-    polycontact 10.2 11.39
-    rect poly [mirror 9.43] 11.845 [mirror 9.28] 12.12
-    rect poly [mirror 10.2] 11.845 [mirror 9.28] 12.015
-    polycontact [mirror 10.2] 11.93
+# Every terminal of every device to its rail
+proc stage::tie_off {height} {
+    variable devices
+    set vdd_y [expr {$height - 0.4}]
+    foreach name [array names devices] {
+        set nmos [expr {[get $name y1] < [get Mloadn y1]}]
+        if {[get $name alternate]} {
+            set xr [gate_alternate $name]
+            rect metal1 [expr {$xr - 0.115}] 0.4 [expr {$xr + 0.115}] [get $name y1]
+        } elseif {$nmos} {
+            lassign [gate $name bottom left] xc yc
+            rect metal1 [expr {$xc - 0.115}] 0.4 [expr {$xc + 0.115}] $yc
+        } else {
+            lassign [gate $name top [expr {$name eq "Mhead" ? "right" : "left"}]] xc yc
+            rect metal1 [expr {$xc - 0.115}] $yc [expr {$xc + 0.115}] $vdd_y
+        }
+        foreach xs [get $name strips] index [lsearch -all [get $name strips] *] {
+            extend $name $index [expr {$nmos ? 0.4 : $vdd_y}]
+        }
+    }
 }
 
-proc stage::buffer_devices {} {
-    mos_pair Mfirstn_p Mfirstn_n nfet_01v8 6.43 10.34 {*}[size firstn] topc 0 botc 0
-    mos_pair Mfirstp_p Mfirstp_n pfet_01v8 6.43 11.72 {*}[size firstp] topc 0
-    mos_pair Msecondn_p Msecondn_n nfet_01v8 5.2 10.13 {*}[size secondn] topc 0 botc 0
-    mos_pair Msecondp_p Msecondp_n pfet_01v8 5.2 12.14 {*}[size secondp] topc 0
-    both poly 6.355 10.55 6.505 11.0
-    both poly 5.125 10.55 5.275 11.0
-}
-
-# WIRING
-
-proc stage::stage_wiring {} {
-    variable height
-    set vdd [expr {$height - 0.4}]
-
-    # tail
-    rect metal1 9.3 0.4 9.735 1.9
-    rect metal1 11.265 0.4 11.7 1.9
-    via1 10.105 1.18
-    via1 10.895 1.18
-
-    # source node: tail drain, inner sources, then the outer sources on metal2
-    rect metal1 10.385 7.4 10.615 9.1
-    rect metal1 10.06 9.05 10.94 10.45
-    foreach x {9.215 10.5 11.785} {via1_tall $x 10.24}
-    rect metal2 9.085 10.1 11.915 10.38
-
-    # inputs
-    via1 9.455 8.775
-    rect metal2 9.295 8.625 12.0 8.925
-    rect metal1 11.475 7.645 11.615 8.89
-    via1 11.545 7.775
-    rect metal2 9.0 7.625 11.705 7.925
-
-    # Output risers, from pair drain to load drain. Each steps aside from the
-    # idle pair gate contact next to its drain.
-    both metal1 9.5 10.3 9.81 10.55
-    both metal1 9.5 10.3 9.65 12.3
-    rect metal1 9.46 11.785 9.69 12.075
-    mcon 9.575 11.93
-    rect li 9.49 11.845 [mirror 10.2] 12.015
-    rect metal1 [mirror 9.69] 11.245 [mirror 9.46] 11.535
-    mcon [mirror 9.575] 11.39
-    rect li 10.2 11.305 [mirror 9.49] 11.475
-
-    # Output branches to the clamp, matching and kick devices and the tap
-    # buffer input
-    both metal1 6.285 10.69 9.65 10.93
-    both metal1 6.285 10.69 6.575 11.275
-    both metal1 8.095 10.5 8.325 10.69
-    both metal1 7.535 10.5 7.765 10.69
-    both metal1 8.46 10.9 8.69 11.5
-
-    # top node
-    rect metal1 9.02 14.39 11.98 14.65
-    both metal1 9.02 14.2 9.25 14.65
-    both metal1 9.795 14.39 10.025 14.85
-
-    # header sources and gates
-    both metal1 9.19 20.7 9.33 $vdd
-    foreach x {9.32 10.5 11.68} {via1_tall $x 18.0}
-    rect metal2 9.19 17.84 11.81 18.16
-    rect metal1 9.47 [expr {$height - 1.205}] 11.53 [expr {$height - 0.975}]
-    via1 10.205 [expr {$height - 1.09}]
-    via1 10.795 [expr {$height - 1.09}]
-
-    # kick, clamp and matching gates
-    both metal1 8.715 0.4 8.855 10.55
-    rect metal1 8.5 9.74 8.75 9.97
-    rect metal1 7.36 6.47 7.5 9.97
-    via1 7.43 6.6
-    rect metal1 [mirror 7.5] 0.4 [mirror 7.36] 9.97
-    rect metal1 [mirror 8.56] 9.37 [mirror 8.3] 9.97
-    via1_tall [mirror 8.43] 9.53
-    rect metal2 [mirror 8.56] 9.4 15.585 9.66
-
-    # clamp sources and the VSS side of the first buffer stage
-    both metal1 6.535 10.13 7.325 10.55
-    both metal1 6.535 0.4 6.765 10.55
-
-    # matching and clamp devices on VDD
-    rect metal1 7.97 11.48 8.3 12.335
-    both metal1 7.9 11.48 8.045 $vdd
-    rect metal1 [mirror 8.475] 12.105 [mirror 8.335] 13.63
-    via1_tall [mirror 8.45] 13.5
-
-    # enable inverter
-    rect metal1 17.37 9.54 17.63 9.97
-    via1_tall 17.5 9.7
-    via1_tall 17.5 12.22
-    rect metal2 17.37 6.45 17.63 12.38
-    rect metal1 17.07 0.4 17.21 10.55
-    rect metal1 17.07 11.48 17.21 $vdd
-    rect metal1 17.785 10.13 17.985 13.66
-    via1_tall 17.885 13.5
-    rect metal2 [mirror 8.58] 13.35 18.0 13.65
-}
-
-proc stage::buffer_wiring {} {
-    variable height
-    set vdd [expr {$height - 0.4}]
-
-    # first stage supply and middle node
-    both metal1 6.56 11.48 6.79 $vdd
-    both metal1 5.7 10.13 6.325 10.55
-    both metal1 5.7 10.13 5.93 12.32
-    both metal1 5.7 12.0 6.3 12.32
-    both metal1 5.055 11.045 5.93 11.275
-
-    # second stage
-    both metal1 5.305 0.4 5.535 10.55
-    both metal1 5.33 11.48 5.56 $vdd
-    both metal1 4.7 9.71 4.9 14.96
-    via1_tall 4.8 14.6
-    via1_tall [mirror 4.8] 14.6
-}
-
-proc stage::stage_ports {} {
-    variable y0
-    variable height
-    pad inp 9.0 $y0
-    pad inn 12.0 [expr {$y0 + 1}]
-    pad outp 9.0 [expr {$y0 + 2}] 9.695
-    via1 9.695 [expr {$y0 + 2}]
-    pad outn 12.0 [expr {$y0 + 3}] 12.0 10.84
-    via1 12.0 10.84
-    pad kickn 15.4 9.53
-    pad bufp 4.8 14.6
-    pad bufn [stage::mirror 4.8] 14.6
-
-    rail_ports
-    box values 0.5um 1.08um 19.5um 1.28um
-    port_label ntail metal2
-    box values 0.5um 6.5um 19.5um 6.7um
-    port_label en_b metal2
-    box values 0.5um [expr {$height - 1.19}]um 19.5um [expr {$height - 0.99}]um
-    port_label ptail metal2
+proc stage::gate_contact_x {name} {
+    return [list [expr {[get $name x1] - 0.3}]]
 }
 
 # CELLS
 
 proc draw_stage {} {
-    stage::fresh stage
-    stage::frame
-    stage::stage_devices
-    stage::buffer_devices
-    stage::stage_wiring
-    stage::buffer_wiring
-    stage::stage_ports
-    return
+    stage::draw stage 0
 }
 
+# The dummy stage is drawn with every input and output left on its own net and
+# its gates tied where the real stage ties them, so it loads nothing in the ring.
 proc draw_stage_dummy {} {
-    stage::fresh stage_dummy
-    stage::frame
-    stage::stage_devices
-
-    # One metal1 plate per row ties every dummy terminal to its rail. The
-    # load gates need their own li to metal1 contacts here.
-    stage::mcon 10.2 11.39
-    stage::mcon [stage::mirror 10.2] 11.93
-    stage::rect metal1 2.0 0.4 19.5 10.94
-    stage::rect metal1 2.0 11.22 19.5 [expr {$stage::height - 0.4}]
-    stage::rail_ports
-    return
+    stage::draw stage_dummy 1
 }
 
 # One tap inverter, drawn in the frame of the shifter that it sits in, at the
@@ -377,7 +596,6 @@ proc draw_tapinv {} {
     stage::rect poly 2.9 3.7 3.1 4.5
     stage::rect poly 2.435 3.91 3.1 4.24
     stage::polycontact 2.6 4.075
-    stage::mcon 2.6 4.075
     stage::via1 2.6 4.075
     stage::rect metal2 2.44 3.945 4.985 4.205
     stage::pad in 4.8 4.075
@@ -406,4 +624,20 @@ proc draw_tapinv {} {
     box values 1.87um 14.0um 2.13um 14.5um
     stage::port_label VDD metal2
     return
+}
+
+# PCell placed by its origin, for the tap inverter
+proc stage::mos {name device x y orient args} {
+    variable cells
+    set key "$device $args"
+    if {![info exists cells($key)] || [cellname list exists [lindex $cells($key) 0]] == 0} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$device $name {*}$args guard 0
+        set cells($key) [list [instance list celldef $name]]
+        select cell $name
+        delete
+    }
+    box values 0 0 0 0
+    getcell [lindex $cells($key) 0] $orient child 0 0 parent ${x}um ${y}um
+    identify $name
 }
