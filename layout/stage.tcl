@@ -243,8 +243,7 @@ proc stage::draw {name dummy} {
     # The tail and the header share the column at the input side. The pair
     # follows, then one column per small device, the first stage of each tap
     # buffer last, then the enable inverter and the buffers' second stages.
-    set tail [device Mtail nfet_01v8 tail $margin $row_n]
-    set pair_w [expr {[get Mtail y2] - $row_n}]
+    device Mtail nfet_01v8 tail $margin $row_n
     set x_pair [expr {max([get Mtail x2], $margin + [footprint pfet_01v8 head]) + 0.97}]
 
     device Mpairp nfet_01v8 pair $x_pair $row_n
@@ -268,12 +267,11 @@ proc stage::draw {name dummy} {
     device Mloadp pfet_01v8 load [expr {$drain_b - 0.145}] $row_p
     set top_p [expr {$row_p + [dict get [size load] w]}]
 
-    set head [device Mhead pfet_01v8 head $margin $row_p]
-    set top_head [expr {[get Mhead y2]}]
+    device Mhead pfet_01v8 head $margin $row_p
+    set top_head [get Mhead y2]
 
     # small devices, one slot each, drains on the right-hand strip
     set x [expr {max([get Mpairn x2], [get Mloadp x2]) + 0.75}]
-    set slots {}
     foreach {nmos nkey pmos pkey} {
         Mclampp clamp_nmos Mmatchp clamp_pmos
         Mmatchn clamp_nmos Mclampn clamp_pmos
@@ -286,7 +284,6 @@ proc stage::draw {name dummy} {
         if {$pmos ne ""} {
             device $pmos pfet_01v8 $pkey $x $row_p
         }
-        lappend slots $x
         set x [expr {$x + $slot_pitch}]
     }
     set x_out_p [expr {$x - 0.05}]
@@ -501,8 +498,10 @@ proc stage::draw {name dummy} {
     rect metal2 $bus_p_start [expr {$bus_p - 0.15}] [expr {$x_out_p + 0.2}] [expr {$bus_p + 0.15}]
     rect metal2 [expr {$drain_a - 0.13}] [expr {$bus_n - 0.15}] [expr {$x_out_n + 0.2}] [expr {$bus_n + 0.15}]
     rect metal2 $bus_en_start [expr {$bus_en - 0.15}] [expr {$reach($bus_en) + 0.16}] [expr {$bus_en + 0.15}]
-    rect metal2 [expr {$reach($mid_p) - 0.16}] [expr {$mid_p - 0.15}] [expr {[lindex [gate_contact_x Msecondn_p] 0] + 0.16}] [expr {$mid_p + 0.15}]
-    rect metal2 [expr {$reach($mid_n) - 0.16}] [expr {$mid_n - 0.15}] [expr {[lindex [gate_contact_x Msecondn_n] 0] + 0.16}] [expr {$mid_n + 0.15}]
+    # mid lines end on the second stages' gate contacts
+    foreach {line nmos} [list $mid_p Msecondn_p $mid_n Msecondn_n] {
+        rect metal2 [expr {$reach($line) - 0.16}] [expr {$line - 0.15}] [expr {[get $nmos x1] - 0.14}] [expr {$line + 0.15}]
+    }
 
     # OUTPUTS
     # Each bus drops on metal 4 to its link track beside the core.
@@ -567,9 +566,6 @@ proc stage::tie_off {height} {
     }
 }
 
-proc stage::gate_contact_x {name} {
-    return [list [expr {[get $name x1] - 0.3}]]
-}
 
 # CELLS
 
@@ -577,15 +573,14 @@ proc draw_stage {} {
     stage::draw stage 0
 }
 
-# The dummy stage is drawn with every input and output left on its own net and
-# its gates tied where the real stage ties them, so it loads nothing in the ring.
+# The dummy stage holds the same devices with every terminal tied to its rail.
 proc draw_stage_dummy {} {
     stage::draw stage_dummy 1
 }
 
 # One tap inverter, drawn in the frame of the shifter that it sits in, at the
-# shifter's free lower left corner. The input lands where the buffered tap
-# reaches the shifter's inp track (4.8, 4.075), so the tap wire is shared.
+# shifter's free lower left corner. Its input ends the buffered tap's run along
+# the shifter's input track (4.8, 4.075), so the tap wire is shared.
 proc draw_tapinv {} {
     stage::fresh tapinv
     set gate 3.0

@@ -226,3 +226,48 @@ With the synthesised logic in the standby bench, a 1 ns time step let the retain
 ## Flow timing through the kit's adder cells
 
 The first flow run mapped the ring counter's load enable onto a chain of half-adder carries, which missed setup at 400 MHz and the slow corner by 0.45 ns. The adder cells are kept out of synthesis in flow/config.mk, and setup slack is now 0.0546 ns (CI's run on a clean clone of b856292). The isolation cell sits on the platform's don't-use list, which only stops the tools from choosing it. The instance from the RTL is kept and marked don't-touch, and the flow bench fails if it is changed or buffered.
+
+## Redrawn core: tap wiring and interval spread
+
+The core was drawn again for the schematic in which the tap buffers drive the shifters and one tap inverter each (commit bcb9c03). The stage cell now runs from its input side to its output side: the tail and the header share a column at the input side, the pair and the cross-coupled loads follow, then one column for each small device with the first stages of the tap buffers last, and beyond the output stubs the enable inverter and the buffers' second stages. The outp and outn buses run between the n and p rows with the enable line between them. Every link leaves its stage on a metal 4 stub to its own metal 3 track under the core, with VSS shields on either side over the whole row, and runs straight to the next stage's gate riser. The lower row is the upper row turned by 180 degrees. The fold and the crossover are drawn to the straight links' length (13.78 um each, as drawn), with a metal 4 VSS strap between their risers; the fold's inner wire takes up its shortfall in a metal 4 jog. The core measures 143 by 79 um (11430 um2, signoff's figure), DRC is clean in both decks, LVS matches, and the planted fault kick_tie_missing is caught by LVS.
+
+The budgets are not met. Wiring per ring node, summed from build/extracted/phasegen.spice by scripts/tapcap.tcl (source and top nodes are those of the driving and the driven stage):
+
+| Tap | VSS | VDD | Complementary tap | Source and top nodes | Other taps | Other nets | Total (fF) |
+|---|---|---|---|---|---|---|---|
+| tap_p0 | 6.03 | 0.58 | 1.33 | 1.34 | 0.40 | 2.17 | 11.86 |
+| tap_p1 | 6.23 | 0.58 | 1.33 | 1.34 | 0.40 | 1.98 | 11.86 |
+| tap_p2 | 5.38 | 0.59 | 1.37 | 1.35 | 0.39 | 1.99 | 11.07 |
+| tap_p3 | 6.23 | 0.58 | 1.33 | 1.34 | 0.40 | 1.98 | 11.86 |
+| tap_p4 | 6.23 | 0.58 | 1.33 | 1.34 | 0.40 | 1.98 | 11.86 |
+| tap_p5 | 5.91 | 0.58 | 1.39 | 1.51 | 0.46 | 2.00 | 11.85 |
+| tap_n0 | 5.39 | 0.87 | 1.33 | 1.46 | 0.40 | 2.70 | 12.15 |
+| tap_n1 | 5.65 | 0.87 | 1.33 | 1.46 | 0.40 | 2.44 | 12.15 |
+| tap_n2 | 5.76 | 0.87 | 1.37 | 1.46 | 0.39 | 2.44 | 12.30 |
+| tap_n3 | 5.65 | 0.87 | 1.33 | 1.46 | 0.40 | 2.44 | 12.15 |
+| tap_n4 | 5.65 | 0.87 | 1.33 | 1.46 | 0.40 | 2.44 | 12.15 |
+| tap_n5 | 6.18 | 0.87 | 1.39 | 1.30 | 0.33 | 2.42 | 12.49 |
+
+The first drawing carried 9.7 to 10.5 fF per tap, 1.3 fF of it to the complementary tap, against a budget of 3 fF and 0.3 fF. Most of the 11 to 12.5 fF comes from three places:
+- The shields sit 0.35 um from each track on metal 3, which is thick, and VSS takes 5.4 to 6.2 fF of every tap's total.
+- The outp and outn buses run side by side for about 12 um. With the enable line between them, Magic's extraction of the stage cell alone gives 1.25 fF between them and 1.2 to 1.5 fF from each to the enable line. With either bus removed the coupling between them falls to 0.15 fF.
+- Each node spans a full stage pitch (27.03 um) of bus and link, because the small devices and the buffers' second stages sit in line with the pair.
+
+Interval spread, phasegen bench on the extracted core (`signoff sim signoff/phasegen.toml phasegen --corner X` on this drawing, runs outside CI), beside the first drawing's figures:
+
+| Corner | First drawing (ps) | Redrawn core (ps) | Ring at code 0 (MHz) |
+|---|---|---|---|
+| tt | 44 | 18.47 | 151.1 |
+| ss_cold | 58.1 | 19.51 | 127.6 |
+| ss_hot | 47.8 | 18.36 | 124.5 |
+| ff_hot | 26.3 | 12.59 | 188.2 |
+
+The row misses its 6 ps everywhere. Two patterns remain in the intervals at tt. The intervals that end on a p tap are 8 to 10 ps longer than those that end on an n tap (for example 555.1 ps from p0 to p1 against 547.0 ps from n0 to n1), because the p and n nodes of a stage are not drawn alike. The two intervals into stage 5, which drives the crossover, are 5 to 6 ps longer again (561.8 and 550.9 ps).
+
+Steps and variants measured the same way (tt unless stated):
+- The old stage cell with the lower row turned, the shifters on the buffer outputs and the tap inverters added (commit cf83a43) gave 58.8 ps at tt and 78.3 ps at ss_cold, with 7.5 to 8.3 fF per tap and 0.65 to 1.46 fF to the complementary tap. Turning the old cell does not help, because its inputs and outputs sit in the middle of the cell and every link passes over the complementary half.
+- The redrawn core with the fold's risers 0.9 um apart and no strap between them gave 21.9 ps (27.9 ps at ss_cold). Moving the risers 2.0 um apart with the VSS strap brought the intervals into stage 2, which drives the fold, in line with the others (554.6 ps from p1 to p2), while those into stage 5 stayed long.
+- Moving the outn bus over the p row and the enable line to the top of the cell cut the p taps to 9.6 to 10.4 fF, but the n taps kept 11.8 to 12.2 fF, and the spread rose to 22.3 ps with the sign of the p/n pattern reversed (n-ending intervals 11 ps longer). Not kept.
+- Moving only the enable line to the top left both buses side by side. The complementary coupling rose to 1.90 fF and the spread to 21.2 ps (23.3 ps at ss_cold). Not kept.
+
+Two things are left. The p and n nodes of a stage need the same wiring, which the cell can give only if its two halves are drawn alike, for example with the small devices of each output beside its own pair device and the two buses apart. The wiring must then fall by a factor of about four, which needs a narrower stage pitch (small devices stacked in the rows rather than in line) and shields set further from the tracks or on a thinner metal.
