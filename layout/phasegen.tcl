@@ -156,38 +156,50 @@ proc link {from_column to_column row} {
     }
 }
 
-# The fold joins stage 2 to stage 3 at the right end, p inside n, so neither
-# crosses. n turns as late as its length allows; p, whose turn is shorter,
-# takes up the difference in a metal 4 jog on its way down. A VSS strap on
-# metal 4 runs down between the two risers.
+# The fold joins stage 2 to stage 3 at the right end, the pair nested, so
+# neither crosses. The outer wire turns as late as its length allows; the inner
+# one, whose turn is shorter, takes up the difference in a metal 4 jog on its
+# way down. A VSS strap on metal 4 runs down between the two risers.
 proc fold {column} {
     global link_length
-    lassign [stage_port $column top outn] xn1 yn1
-    lassign [stage_port $column bottom inn] xn2 yn2
-    set xn [expr {($link_length - abs($yn1 - $yn2) + $xn1 + $xn2) / 2.0}]
-    set points [list $xn1 $yn1 $xn $yn1 $xn $yn2 $xn2 $yn2]
+    foreach {out in} {outp inp outn inn} {
+        lassign [stage_port $column top $out] x1 y1
+        lassign [stage_port $column bottom $in] x2 y2
+        set wire($out) [list $x1 $y1 $x2 $y2]
+    }
+    lassign $wire(outp) - yp1 - yp2
+    lassign $wire(outn) - yn1 - yn2
+    if {abs($yp1 - $yp2) > abs($yn1 - $yn2)} {
+        set outer outp
+        set inner outn
+    } else {
+        set outer outn
+        set inner outp
+    }
+
+    lassign $wire($outer) x1 y1 x2 y2
+    set xo [expr {($link_length - abs($y1 - $y2) + $x1 + $x2) / 2.0}]
+    set points [list $x1 $y1 $xo $y1 $xo $y2 $x2 $y2]
     route $points
     lappend ::link_lengths [route_length $points]
 
-    lassign [stage_port $column top outp] xp1 yp1
-    lassign [stage_port $column bottom inp] xp2 yp2
-    set xp [expr {$xn - 2.0}]
-    shield_strap [expr {$xn - 1.0}]
-    set short [expr {$link_length - (2 * $xp - $xp1 - $xp2 + abs($yp1 - $yp2))}]
+    lassign $wire($inner) x1 y1 x2 y2
+    set xi [expr {$xo - 2.0}]
+    shield_strap [expr {$xo - 1.0}]
+    set short [expr {$link_length - (2 * $xi - $x1 - $x2 + abs($y1 - $y2))}]
     set side [expr {$short / 2.0}]
-    set upper [expr {$yp1 - 0.65}]
-    set lower [expr {$yp2 + 0.65}]
-    set points [list $xp1 $yp1 $xp $yp1 $xp $upper]
-    via_at via3 $xp $yp1
-    vwire metal4 $xp $yp1 $upper
-    hwire metal4 $upper $xp [expr {$xp - $side}]
-    vwire metal4 [expr {$xp - $side}] $upper $lower
-    hwire metal4 $lower [expr {$xp - $side}] $xp
-    vwire metal4 $xp $lower $yp2
-    via_at via3 $xp $yp2
-    hwire metal3 $yp1 $xp1 $xp
-    hwire metal3 $yp2 $xp $xp2
-    lappend ::link_lengths [expr {[route_length [list $xp1 $yp1 $xp $yp1 $xp $yp2 $xp2 $yp2]] + $short}]
+    set upper [expr {$y1 - 0.65}]
+    set lower [expr {$y2 + 0.65}]
+    via_at via3 $xi $y1
+    vwire metal4 $xi $y1 $upper
+    hwire metal4 $upper $xi [expr {$xi - $side}]
+    vwire metal4 [expr {$xi - $side}] $upper $lower
+    hwire metal4 $lower [expr {$xi - $side}] $xi
+    vwire metal4 $xi $lower $y2
+    via_at via3 $xi $y2
+    hwire metal3 $y1 $x1 $xi
+    hwire metal3 $y2 $xi $x2
+    lappend ::link_lengths [expr {[route_length [list $x1 $y1 $xi $y1 $xi $y2 $x2 $y2]] + $short}]
 }
 
 # The crossover closes the ring at the left end: p5 to inn0 and n5 to inp0. Each

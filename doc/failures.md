@@ -269,5 +269,6 @@ Steps and variants measured the same way (tt unless stated):
 - The redrawn core with the fold's risers 0.9 um apart and no strap between them gave 21.9 ps (27.9 ps at ss_cold). Moving the risers 2.0 um apart with the VSS strap brought the intervals into stage 2, which drives the fold, in line with the others (554.6 ps from p1 to p2), while those into stage 5 stayed long.
 - Moving the outn bus over the p row and the enable line to the top of the cell cut the p taps to 9.6 to 10.4 fF, but the n taps kept 11.8 to 12.2 fF, and the spread rose to 22.3 ps with the sign of the p/n pattern reversed (n-ending intervals 11 ps longer). Not kept.
 - Moving only the enable line to the top left both buses side by side. The complementary coupling rose to 1.90 fF and the spread to 21.2 ps (23.3 ps at ss_cold). Not kept.
+- Swapping the two tracks, so that the p link runs above the n link, gave 11.6 to 11.9 fF on the p taps and 11.7 to 12.5 fF on the n taps, and 19.6 ps (22.3 ps at ss_cold). The p/n pattern stayed at about 8 ps. Not kept.
 
 Two things are left. The p and n nodes of a stage need the same wiring, which the cell can give only if its two halves are drawn alike, for example with the small devices of each output beside its own pair device and the two buses apart. The wiring must then fall by a factor of about four, which needs a narrower stage pitch (small devices stacked in the rows rather than in line) and shields set further from the tracks or on a thinner metal.
