@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 320 720 0 0 {name=l38 lab=VDDH}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l39 lab=mid}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l40 lab=VDDH}
 T {W=1.5 sets the Pb fall against the P rise, with the drawn mid node} 340 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 750 0 0 {name=Moutnn W=2.55 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 750 0 0 {name=Moutnn W=3.2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l41 lab=mid}
 C {devices/lab_pin.sym} 520 720 0 0 {name=l42 lab=outn}
 C {devices/lab_pin.sym} 520 780 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 520 750 0 0 {name=l44 lab=VSS}
-T {W=2.55 Pb fall} 540 690 0 0 0.2 0.2 {}
+T {W=3.2 Pb fall, balanced against Moutpp with the drawn mid node} 540 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 750 0 0 {name=Moutnp W=1.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 680 750 0 0 {name=l45 lab=mid}
 C {devices/lab_pin.sym} 720 720 0 0 {name=l46 lab=VDDH}

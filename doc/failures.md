@@ -451,3 +451,36 @@ At ss_cold the two en_h edges come 20 and 106 ps later than the bench's limit of
 The startup bench with shifter-input gates on the buffer outputs gives latched_start_ns 20.5 and 29.0 ns, bias_start_ns 17.5 and 21.5 ns, reset_enh_v under 4 nV and reset_idd_ua 0.079 and 0.121 uA at tt and ss_cold (schematic).
 
 The unpowered bench at ss_cold (schematic) keeps every collection gate at most 7.44% and DG at 100% of VDDH, with en_h at most 0.005% of VDDH while VDD is absent and 99.997% just before VDD is lost. The wake bench at ss_cold and the model and lvlshift_blk benches have not yet run on the buffered taps.
+
+## Shifter balance on the buffered taps
+
+The pulse widths that pulsegen_blk gave on the buffered taps (302.6 ps, s of -30.7 ps at tt, schematic) come from a shifter without the drawn mid node. We ran the same bench with a scratch copy of the shifter that carries 2.8 fF from mid to VSS, the wiring of the drawn mid node, and the pulses were wide instead of narrow: 339.9 ps with s of +6.6 ps between collection gates, +2.9 ps at CG5-DG and -8.4 ps at DG-CG1 (pulsegen_blk, tt, schematic with the mid lump). The 2.8 fF moves s by 37 ps at tt and by 63 ps at ss_hot, because mid is charged by a 1.5 um thick-oxide PMOS from the slow fall of latch_n. The schematic alone therefore no longer predicts the drawn shifter's pulse width, and the balance below is judged with the lump.
+
+Each device of the Pb and P paths was moved on its own (pulsegen_blk, schematic with the mid lump, s between collection gates):
+
+| Change from the first sizing | s at tt | s at ss_cold | s at ss_hot | s at ff_hot |
+|---|---|---|---|---|
+| none (Mmidp 1.5, Mmidn 0.55, Moutnn 2.55, Moutnp 1.5, Moutpp 3.6) | +6.6 ps | +7.4 ps | -10.0 ps | +8.5 ps |
+| Mmidp 2.0 | -25.2 ps | -31.0 ps | -63.2 ps | |
+| Mmidp 1.65 | -4.3 ps | -5.9 ps | -28.1 ps | -0.9 ps |
+| Mmidn 0.42 | +4.8 ps | +5.5 ps | -13.5 ps | |
+| Moutnp 1.2 | -1.1 ps | -1.3 ps | -24.0 ps | |
+| Moutnn 3.0 | 0.0 ps | +1.4 ps | -19.1 ps | |
+| Moutnn 3.2 (kept) | -2.0 ps | -0.6 ps | -22.2 ps | -0.9 ps |
+| Moutpp 4.2 | +24.2 ps | +29.9 ps | +20.2 ps | |
+| Moutpp 4.2, Moutnn 4.4 | +11.0 ps | +19.3 ps | +2.3 ps | +3.6 ps |
+
+Every change that makes Pb fall earlier also widens the gap between ss_cold and ss_hot, by 0.45 to 0.9 ps per ps of s at tt, and the first sizing already puts tt 8 ps above the middle of the slow corners. Only a wider Moutpp moves tt down against the slow corners, but it raises s by about 29 ps per um, and the Moutnn of 4.4 um that brings it back left DG-CG1 at +29.7 ps at ss_hot. So s at tt and the centring between ss_cold and ss_hot cannot both be met with the shifter's output devices. Moutnn alone was kept, at 3.2 um (from 2.55), which gives s near -3 ps at tt and leaves the slow corners centred near -11 ps.
+
+The kept sizing at the four corners (pulsegen_blk; the schematic alone, then with the mid lump):
+
+| Corner | Widths, schematic | s CG pairs, CG5-DG, DG-CG1, schematic | Widths, mid lump | s CG pairs, CG5-DG, DG-CG1, mid lump |
+|---|---|---|---|---|
+| tt | 296.2 ps | -37.1, -40.8, -38.9 ps | 331.3 ps | -2.0, -5.7, -12.9 ps |
+| ss_cold | 288.9 to 289.0 ps | -44.4, -46.5, -42.8 ps | 332.7 to 332.8 ps | -0.6, -2.6, -11.1 ps |
+| ss_hot | 251.6 ps | -81.7, -83.5, -19.9 ps | 311.1 ps | -22.2, -22.2, +3.0 ps |
+| ff_hot | 302.0 ps | -31.3, -34.7, -33.8 ps | 332.4 to 332.5 ps | -0.9, -4.3, -10.8 ps |
+
+With the lump every width lies inside 293 to 373 ps and the largest overlap is 3.0 ps (DG-CG1 at ss_hot). On the schematic alone the widths at ss_cold and ss_hot fall below 293 ps, so a schematic run of the macro or of pulsegen_blk now reads short pulses that the drawn core does not have. The drawn shifter (layout/lvlshift.tcl) still has Moutnn at 2.55 um, and the extracted core has not been run with the new size.
+
+Under mismatch (pulsegen_blk, tt, schematic, 10 samples, seed 1) the rms deviation of the five widths from their mean is 3.62 ps with Moutnn at 3.2 um and 3.55 ps at 2.55 um, and the worst spread of five widths is 15.2 and 15.0 ps. This figure holds the tap buffers, the combiners and the drivers as well as the shifters, so it does not split out the shifters' share against their 2.5 ps budget. It lies above the 3.1 ps that the three groups' budgets give together.
