@@ -1,3 +1,16 @@
+# OUTPUT STAGE WIDTHS
+# The schematic's widths (um) of the devices that are still being balanced. Each
+# device stays centred on its drawn position when its width changes.
+namespace eval lvlshift {
+    variable widths {
+        Mmidp  1.5
+        Moutpn 2.0
+        Moutpp 3.6
+        Moutnn 2.55
+        Moutnp 1.5
+    }
+}
+
 proc draw_lvlshift {} {
     load lvlshift -silent
 
@@ -24,6 +37,9 @@ proc draw_lvlshift {} {
         Moutnn  nfet_g5v0d10v5  2.55 0.5   15.0  12.025
         Moutnp  pfet_g5v0d10v5  1.5  0.5   15.0  15.05
     } {
+        if {[dict exists $lvlshift::widths $name]} {
+            set w [dict get $lvlshift::widths $name]
+        }
         if {[string match p* $device]} {
             set contacts {topc 0}
             set y [expr {$y - 0.18}]

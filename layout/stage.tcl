@@ -19,10 +19,10 @@ namespace eval stage {
         clamp_pmos {0.42 0.2  1}
         enablen    {0.42 0.15 1}
         enablep    {0.42 0.2  1}
-        firstn     {0.42 0.15 1}
-        firstp     {0.84 0.2  1}
-        secondn    {0.84 0.15 1}
-        secondp    {1.68 0.2  1}
+        firstn     {0.84 0.15 1}
+        firstp     {1.68 0.2  1}
+        secondn    {1.26 0.15 1}
+        secondp    {2.52 0.2  1}
         tapinv_n   {0.42 0.15 1}
         tapinv_p   {0.84 0.2  1}
     }
