@@ -138,18 +138,18 @@ C {devices/lab_pin.sym} 920 600 0 0 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l82 lab=ntail}
 T {72 units of fixed base current, so u = 1/72} 940 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=Mntail W=3.75 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=Mntail W=2.25 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l83 lab=ntail}
 C {devices/lab_pin.sym} 1120 600 0 0 {name=l84 lab=VSS}
 C {devices/lab_pin.sym} 1120 570 0 0 {name=l85 lab=ntail}
 C {devices/lab_pin.sym} 1120 630 0 0 {name=l86 lab=VSS}
-T {each stage tail runs at 3.2 times this diode, which scales the ring current to the lighter taps} 1140 540 0 0 0.2 0.2 {}
+T {each stage tail runs at 5.3 times this diode. 3.75 suited the 3 fF wiring budget; the drawn taps carry about 12 fF, and 2.25 puts the tt search near mid-code with f(0) under 244 MHz at ff_hot} 1140 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=Mpsink W=1.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l87 lab=ntail}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 1320 570 0 0 {name=l89 lab=ptail}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l90 lab=VSS}
-T {0.4 of the DAC sum to the PMOS side, so each header runs at half its tail} 1340 540 0 0 0.2 0.2 {}
+T {two thirds of the DAC sum to the PMOS side, so each header runs at half its tail} 1340 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=Mptail W=6 L=0.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l91 lab=ptail}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l92 lab=VDD}

@@ -498,6 +498,46 @@ Steps and variants measured the same way (tt unless stated):
 
 Two things are left. The p and n nodes of a stage need the same wiring, which the cell can give only if its two halves are drawn alike, for example with the small devices of each output beside its own pair device and the two buses apart. The wiring must then fall by a factor of about four, which needs a narrower stage pitch (small devices stacked in the rows rather than in line) and shields set further from the tracks or on a thinner metal.
 
+## Redrawn core, second pass: mirrored stage halves, not kept
+
+A second pass drew the stage cell as two half stages, the n half mirrored over the p half about the cell's centre line (commit f569b17). Each half holds one output with everything that hangs on it: the pair device that pulls it down, its load, its clamp or dummy, its kick device and its tap buffer, with half of the tail at the outer edge and half of the header beside the load. The small devices stand in three columns beside the pair, so the stage pitch is 14.59 um (27.03 um before) and the cell is 28.9 um tall. Only the source and top nodes and the load gate crossing pass between the halves. The crossing is two metal 4 bars 0.9 um apart across the VDD rail, and the lower bar carries a stub so that both wires have one length. Each half's link leaves on its own side of the stage, on metal 4 between VSS shields 1.3 um away on metal 4. Odd stages are flipped about their centre line, so the p half of one stage and the n half of the next face the same channel and no link changes side. The buffers' second stages sit in two columns at the output end (the n half's enable inverter takes the p half's spare column), and their outputs leave the row on metal 3 and reach the shifters, now at their own 22 um pitch, through the gap on metal 4. Every tap wire is brought to 48.42 um. The core measures 85.6 by 116.2 um (9977 um2, signoff's figure). DRC is clean in both decks, LVS matches the current schematic (tap buffer at 0.84/1.68 and 1.26/2.52 um), and LVS catches the planted fault kick_tie_missing.
+
+The straight links are 7.79 um long, but the two row ends cannot be drawn to that length. With the links of a stage on opposite sides of it, the fold must join the upper row's outer channel to the lower row's outer channel, two cell heights apart, and the crossover must join an outer channel of one row to the inner channel of the other. As drawn, the fold's two wires are 11.99 um (p2) and 64.79 um (n2), and the crossover's are 37.49 um (p5) and 39.29 um (n5). With one crossing in the loop, one row end always nests its pair, whichever stages are flipped.
+
+Wiring per ring node, from build/extracted/phasegen.spice (`signoff extract signoff/phasegen.toml phasegen`, then `tclsh scripts/tapload.tcl`):
+
+| Node | VSS | VDD | Twin | Own source and top | Other taps | Bias and enable | Buffers | Other | Total (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| tap_p0 | 3.98 | 1.29 | 0.78 | 1.34 | 0.36 | 1.01 | 0.50 | 0.52 | 9.77 |
+| tap_p1 | 3.93 | 1.30 | 0.78 | 1.34 | 0.35 | 1.01 | 0.78 | 0.46 | 9.95 |
+| tap_p2 | 4.54 | 1.30 | 1.08 | 1.34 | 0.35 | 1.01 | 0.50 | 0.46 | 10.57 |
+| tap_p3 | 3.94 | 1.30 | 0.78 | 1.34 | 0.35 | 1.01 | 0.78 | 0.46 | 9.96 |
+| tap_p4 | 3.97 | 1.29 | 0.78 | 1.34 | 0.36 | 1.01 | 0.50 | 0.52 | 9.77 |
+| tap_p5 | 5.71 | 2.12 | 1.15 | 1.34 | 0.34 | 1.36 | 1.70 | 0.46 | 14.18 |
+| tap_n0 | 3.89 | 1.27 | 0.78 | 1.50 | 0.35 | 0.89 | 0.74 | 0.46 | 9.90 |
+| tap_n1 | 4.05 | 1.28 | 0.78 | 1.50 | 0.36 | 0.87 | 0.39 | 0.51 | 9.74 |
+| tap_n2 | 7.40 | 2.99 | 1.08 | 1.50 | 0.35 | 1.58 | 1.20 | 1.22 | 17.31 |
+| tap_n3 | 4.05 | 1.28 | 0.78 | 1.50 | 0.36 | 0.87 | 0.39 | 0.51 | 9.75 |
+| tap_n4 | 3.93 | 1.27 | 0.78 | 1.50 | 0.35 | 0.86 | 0.75 | 0.46 | 9.90 |
+| tap_n5 | 6.10 | 2.03 | 1.15 | 1.50 | 0.36 | 1.22 | 0.39 | 1.22 | 13.97 |
+
+The shifter column of the table is zero on every node and is left out. The eight nodes on straight links carry 9.7 to 10.0 fF, p and n within 0.2 fF of each other, against 11 to 12.5 fF in the first pass and a budget of 3 fF. The twin coupling fell from 1.33 to 0.78 fF (budget 0.3 fF), most of it in the load gate crossing. VSS still takes about 4 fF of a straight node, although the link itself is short and its shields are 1.3 um away, so most of it sits inside the half stage (the 6.3 um metal 2 bus between the pair and the output stub, the 4.25 um metal 3 stub down to the track, the gate riser and the drain strips). The four row-end nodes carry 10.6 to 17.3 fF.
+
+Interval spread, phasegen bench on the extracted core (`signoff sim signoff/phasegen.toml phasegen --corner X --out build/run_mirror_X`):
+
+| Corner | Ring spread (ps) | Buffered spread (ps) | Ring at code 0 (MHz) |
+|---|---|---|---|
+| tt | 156.84 | 168.59 | 111.05 |
+| ss_cold | 161.06 | 182.17 | 98.42 |
+| ss_hot | not measured | not measured | 96.38 |
+| ff_hot | 138.35 | 143.43 | 136.35 |
+
+At ss_hot the first edge of p0 after 40 ns falls at 48.8 ns and the fourth period ends after the bench's 86 ns, so the bench finds no spread. This counts as a failure.
+
+The long intervals are exactly those that end on the row-end nodes: at tt, p1 to p2 is 809.8 ps, p4 to p5 859.0 ps, n1 to n2 820.1 ps and n4 to n5 807.7 ps, against 702 to 732 ps for the others. The straight-link intervals alone still spread by about 30 ps, because the stage after a heavy node also starts late.
+
+The second pass is not kept: its row-end intervals are about 100 ps long, far beyond the first pass. Two things are left. The row ends need links of the straight links' length, which a stage with its links on opposite sides cannot give in a two-row fold unless the cell is about as tall as the pitch is long. The choice is between that rule and the mirrored halves, or a floorplan without a fold. Inside the half stage the wiring must still fall by a factor of three, mainly on the bus, the output stub and the load gate crossing.
+
 ## Shifter balance on the buffered taps
 
 The pulse widths that pulsegen_blk gave on the buffered taps (302.6 ps, s of -30.7 ps at tt, schematic) come from a shifter without the drawn mid node. We ran the same bench with a scratch copy of the shifter that carries 2.8 fF from mid to VSS, the wiring of the drawn mid node, and the pulses were wide instead of narrow: 339.9 ps with s of +6.6 ps between collection gates, +2.9 ps at CG5-DG and -8.4 ps at DG-CG1 (pulsegen_blk, tt, schematic with the mid lump). The 2.8 fF moves s by 37 ps at tt and by 63 ps at ss_hot, because mid is charged by a 1.5 um thick-oxide PMOS from the slow fall of latch_n. The schematic alone therefore no longer predicts the drawn shifter's pulse width, and the balance below is judged with the lump.
