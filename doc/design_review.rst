@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. Each finding below has its failing case, its severity, the fix now in the design, and the run or test that covers it. A second reading of the plan added cases C1 to C5. A review of the landed macro, run from a clean clone at three corners and at points off them, added D1 to D10 at the end of the table.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. Each finding below has its failing case, its severity, the fix now in the design, and the run or test that covers it. A second reading of the plan added cases C1 to C5. A review of the landed macro, run from a clean clone at three corners and at points off them, added D1 to D10, and a review of the drawn core added E1 to E8, of which E1, E2, E3, E6 and E7 are answered here.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,28 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - medium
      - make sim takes a process or a corner and moves the point, make mc runs a block's bench over samples. make layout draws phasegen in Magic, and make drc lvs pex run signoff's checks of signoff/phasegen.toml.
      - tests/test_targets.tcl. make trim runs the logic bench and make datasheet writes doc/datasheet.md.
+   * - E1
+     - Each ring node of the first drawing carried 9.7 to 10.5 fF of wiring and the shifter's input, while eleven tap buffers drove nothing, so the search ended at code 63 at both slow corners and at code 59 at tt.
+     - high
+     - Every shifter hangs on the tap buffer of its phase, and a ring node carries only its stages and one buffer input. The tap load was taken apart by contributor from the extracted netlist (scripts/tapload.tcl) and budgeted at 3 fF of wiring and 0.3 fF to the complementary tap (doc/failures.md, tap load). The redrawn core misses that budget (11 to 12.5 fF, 1.3 fF to the complementary tap), so the slow corners still end at code 63 (197.5 MHz at ss_hot, 201.5 MHz at ss_cold). Two drawings were tried (doc/failures.md, redrawn core). Still open.
+     - freq, trim_range_high, width and wake at four corners on the extracted core (pending at ss_cold and ss_hot). phasegen's tap-load table in doc/failures.md.
+   * - E2
+     - A uniform change of tap load or reference current leaves f(63) at the slowest point over f(0) at the fastest unchanged, and the first drawing gave 1.04 against 1.05.
+     - high
+     - On the schematic with the budgeted load and the ntail diode at 3.75 um, the span at ss_hot is 1.74 and the quotient 1.20, with S by cause recorded (doc/failures.md, stage and bias). On the drawn core's heavier taps the ring current had to rise again (ntail diode 2.25 um), which puts the tt search at mid-code and f(0) at ff_hot at 238 MHz, but the stage saturates at ss_hot (0.2% from code 62 to 63) and the quotient is 0.83.
+     - trim_range_low and trim_range_high at four corners on the extracted core; benches/ringcode.sp at the crossings.
+   * - E3
+     - The twelve tap intervals of the first drawing differed by 44 ps at tt, because the lower row was mirrored only in y.
+     - high
+     - The lower row is the upper row turned by 180 degrees, every link runs on its own shielded track, and the fold and the crossover have the straight links' length. The spread fell to 8.9 ps at tt and 10.6 ps at ss_cold at code 0 (phasegen bench, extracted), against 6 ps. The remaining pattern comes from p and n halves of the stage that are not drawn alike. A drawing with mirrored halves made the row-end links too long and was not kept.
+     - phasegen's interval_spread and buffered_interval_spread at four corners (pending); spread and spread_mismatch.
+   * - E6
+     - A tap buffer that drives ring_clk or tap1 besides its shifter would carry more load than the other eleven and widen CG1 against CG2.
+     - high
+     - Every buffer drives its shifter and one tap inverter of one size, and the inverters on n0 and n1 give ring_clk and tap1. The buffered intervals are timed beside the ring nodes (buffered_spread_ps, 0.7 ps on the schematic). The planted fault that drops one inverter waits until the buffered spread is met on the drawn core, since a row that already fails would catch it trivially.
+     - phasegen's buffered_interval_spread; width and spread at four corners.
+   * - E7
+     - Matching costs tap load: the loads carry half of the width variance, and their gate sits on the complementary tap.
+     - high
+     - The interval sigma budget is set by group with the gate area that each needs (doc/failures.md, tap load and sigma budget). The tap buffer's input doubled for its share (7.7 to 3.0 ps). The loads measure 8.4 ps at the lighter bias against 2.5 ps; a header per side cut them to 1.6 ps but spread f(0) over process to 1.68 : 1, and longer loads slowed the ring by 28%. Still open.
+     - spread_mismatch (pending), the per-group table in doc/failures.md.

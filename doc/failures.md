@@ -456,22 +456,22 @@ The unpowered bench at ss_cold (schematic) keeps every collection gate at most 7
 
 The core was drawn again for the schematic in which the tap buffers drive the shifters and one tap inverter each (commit bcb9c03). The stage cell now runs from its input side to its output side: the tail and the header share a column at the input side, the pair and the cross-coupled loads follow, then one column for each small device with the first stages of the tap buffers last, and beyond the output stubs the enable inverter and the buffers' second stages. The outp and outn buses run between the n and p rows with the enable line between them. Every link leaves its stage on a metal 4 stub to its own metal 3 track under the core, with VSS shields on either side over the whole row, and runs straight to the next stage's gate riser. The lower row is the upper row turned by 180 degrees. The fold and the crossover are drawn to the straight links' length (13.78 um each, as drawn), with a metal 4 VSS strap between their risers; the fold's inner wire takes up its shortfall in a metal 4 jog. The core measures 143 by 79 um (11430 um2, signoff's figure), DRC is clean in both decks, LVS matches, and the planted fault kick_tie_missing is caught by LVS.
 
-The budgets are not met. Wiring per ring node, summed from build/extracted/phasegen.spice by scripts/tapload.tcl (source and top nodes are those of the driving and the driven stage):
+The budgets are not met. Wiring per ring node of the kept drawing with the tap buffer at its present size (commit 6290177), in fF, from the extracted netlist of `signoff run signoff/phasegen.toml --only drc,lvs,pex` by `tclsh scripts/tapload.tcl`:
 
-| Tap | VSS | VDD | Complementary tap | Source and top nodes | Other taps | Other nets | Total (fF) |
-|---|---|---|---|---|---|---|---|
-| tap_p0 | 6.03 | 0.58 | 1.33 | 1.34 | 0.40 | 2.17 | 11.86 |
-| tap_p1 | 6.23 | 0.58 | 1.33 | 1.34 | 0.40 | 1.98 | 11.86 |
-| tap_p2 | 5.38 | 0.59 | 1.37 | 1.35 | 0.39 | 1.99 | 11.07 |
-| tap_p3 | 6.23 | 0.58 | 1.33 | 1.34 | 0.40 | 1.98 | 11.86 |
-| tap_p4 | 6.23 | 0.58 | 1.33 | 1.34 | 0.40 | 1.98 | 11.86 |
-| tap_p5 | 5.91 | 0.58 | 1.39 | 1.51 | 0.46 | 2.00 | 11.85 |
-| tap_n0 | 5.39 | 0.87 | 1.33 | 1.46 | 0.40 | 2.70 | 12.15 |
-| tap_n1 | 5.65 | 0.87 | 1.33 | 1.46 | 0.40 | 2.44 | 12.15 |
-| tap_n2 | 5.76 | 0.87 | 1.37 | 1.46 | 0.39 | 2.44 | 12.30 |
-| tap_n3 | 5.65 | 0.87 | 1.33 | 1.46 | 0.40 | 2.44 | 12.15 |
-| tap_n4 | 5.65 | 0.87 | 1.33 | 1.46 | 0.40 | 2.44 | 12.15 |
-| tap_n5 | 6.18 | 0.87 | 1.39 | 1.30 | 0.33 | 2.42 | 12.49 |
+| node | VSS | VDD | twin | own source, top | other taps | bias, enable, kick | buffers | shifters | other stages | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tap_p0 | 5.99 | 0.59 | 1.30 | 1.00 | 0.40 | 1.75 | 0.41 | 0.00 | 0.35 | 11.79 |
+| tap_p1 | 6.18 | 0.59 | 1.30 | 1.00 | 0.40 | 1.56 | 0.41 | 0.00 | 0.35 | 11.79 |
+| tap_p2 | 5.32 | 0.61 | 1.33 | 1.00 | 0.39 | 1.57 | 0.41 | 0.00 | 0.35 | 10.99 |
+| tap_p3 | 6.18 | 0.59 | 1.30 | 1.00 | 0.40 | 1.56 | 0.41 | 0.00 | 0.35 | 11.79 |
+| tap_p4 | 6.18 | 0.59 | 1.30 | 1.00 | 0.40 | 1.56 | 0.41 | 0.00 | 0.35 | 11.79 |
+| tap_p5 | 5.86 | 0.60 | 1.35 | 1.00 | 0.46 | 1.59 | 0.41 | 0.00 | 0.51 | 11.77 |
+| tap_n0 | 5.36 | 0.88 | 1.30 | 0.95 | 0.40 | 1.99 | 0.65 | 0.00 | 0.51 | 12.04 |
+| tap_n1 | 5.62 | 0.88 | 1.30 | 0.95 | 0.40 | 1.73 | 0.65 | 0.00 | 0.51 | 12.04 |
+| tap_n2 | 5.73 | 0.88 | 1.33 | 0.95 | 0.39 | 1.72 | 0.66 | 0.00 | 0.51 | 12.20 |
+| tap_n3 | 5.62 | 0.88 | 1.30 | 0.95 | 0.40 | 1.73 | 0.65 | 0.00 | 0.51 | 12.05 |
+| tap_n4 | 5.62 | 0.88 | 1.30 | 0.95 | 0.40 | 1.73 | 0.65 | 0.00 | 0.51 | 12.04 |
+| tap_n5 | 6.15 | 0.88 | 1.35 | 0.95 | 0.33 | 1.70 | 0.67 | 0.00 | 0.35 | 12.38 |
 
 The first drawing carried 9.7 to 10.5 fF per tap, 1.3 fF of it to the complementary tap, against a budget of 3 fF and 0.3 fF. Most of the 11 to 12.5 fF comes from three places:
 - The shields sit 0.35 um from each track on metal 3, which is thick, and VSS takes 5.4 to 6.2 fF of every tap's total.
@@ -537,6 +537,21 @@ At ss_hot the first edge of p0 after 40 ns falls at 48.8 ns and the fourth perio
 The long intervals are exactly those that end on the row-end nodes: at tt, p1 to p2 is 809.8 ps, p4 to p5 859.0 ps, n1 to n2 820.1 ps and n4 to n5 807.7 ps, against 702 to 732 ps for the others. The straight-link intervals alone still spread by about 30 ps, because the stage after a heavy node also starts late.
 
 The second pass is not kept: its row-end intervals are about 100 ps long, far beyond the first pass. Two things are left. The row ends need links of the straight links' length, which a stage with its links on opposite sides cannot give in a two-row fold unless the cell is about as tall as the pitch is long. The choice is between that rule and the mirrored halves, or a floorplan without a fold. Inside the half stage the wiring must still fall by a factor of three, mainly on the bus, the output stub and the load gate crossing.
+
+## Range re-centred on the drawn tap load
+
+The kept drawing carries about 12 fF of wiring on every ring node against the 3 fF for which the ntail diode was set to 3.75 um, and the larger tap buffer adds about 1.4 fF of gate. With 3.75 um the ring ran at 72.6 MHz at code 0 and tt, and at ss_hot it did not start at code 0 (trim bench, extracted phasegen). The diode was scaled again, trim bench on the extracted core (`signoff sim signoff/sictap.toml trim --corner X`, runs outside CI):
+
+| Mntail | tt f(0), f(63) | ss_hot f(0), f(63) | ss_cold f(63) | ff_hot f(0), step at the searched code |
+|---|---|---|---|---|
+| 2.75 um | 159.4, 260.1 MHz | 129.7, 185.4 MHz | 191.3 MHz | 196.0 MHz, 0.91% |
+| 2.5 um | 175.5, 270.7 MHz | 140.3, 191.5 MHz | | 215.8 MHz, 1.00% |
+| 2.25 um, kept | 193.4, 281.1 MHz | 151.1, 197.5 MHz | 201.5 MHz | 238.0 MHz, 1.12% |
+
+- 2.25 um puts the tt search near code 37 and keeps f(0) at ff_hot under 244 MHz. More current would push f(0) at ff_hot past 244 MHz while f(63) at ss_hot gains little, because the stage saturates there (0.2% from code 62 to 63).
+- At the searched frequency the ring's current is set by the frequency, so active power barely moves with the diode: 9.75 mW at tt with 2.25 um and 9.77 mW with 2.5 um (pulses bench, extracted phasegen, outside CI).
+- The slow corners stay at code 63 and 197.5 MHz (ss_hot) and 201.5 MHz (ss_cold), against 186.5 and 191.5 MHz on the first drawing. The range needs the wiring budget, not more current.
+- At code 0 the kept drawing's intervals spread by 8.9 ps at tt, 10.6 at ss_cold, 10.4 at ss_hot and 6.2 at ff_hot on the ring nodes, and by 10.7, 13.0, 13.4 and 8.3 ps on the buffered taps (phasegen bench, extracted, outside CI). The spread follows the period, so the figures at 110 and 151 MHz above are larger.
 
 ## Shifter balance on the buffered taps
 
