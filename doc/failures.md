@@ -548,7 +548,7 @@ The kept drawing carries about 12 fF of wiring on every ring node against the 3 
 | 2.5 um | 175.5, 270.7 MHz | 140.3, 191.5 MHz | | 215.8 MHz, 1.00% |
 | 2.25 um, kept | 193.4, 281.1 MHz | 151.1, 197.5 MHz | 201.5 MHz | 238.0 MHz, 1.12% |
 
-- 2.25 um puts the tt search near code 37 and keeps f(0) at ff_hot under 244 MHz. More current would push f(0) at ff_hot past 244 MHz while f(63) at ss_hot gains little, because the stage saturates there (0.2% from code 62 to 63).
+- 2.25 um puts the tt search at code 31 (CI's run on a clean clone of 23e5c4b) and keeps f(0) at ff_hot under 244 MHz. More current would push f(0) at ff_hot past 244 MHz while f(63) at ss_hot gains little, because the stage saturates there (0.2% from code 62 to 63).
 - At the searched frequency the ring's current is set by the frequency, so active power barely moves with the diode: 9.75 mW at tt with 2.25 um and 9.77 mW with 2.5 um (pulses bench, extracted phasegen, outside CI).
 - The slow corners stay at code 63 and 197.5 MHz (ss_hot) and 201.5 MHz (ss_cold), against 186.5 and 191.5 MHz on the first drawing. The range needs the wiring budget, not more current.
 - At code 0 the kept drawing's intervals spread by 8.9 ps at tt, 10.6 at ss_cold, 10.4 at ss_hot and 6.2 at ff_hot on the ring nodes, and by 10.7, 13.0, 13.4 and 8.3 ps on the buffered taps (phasegen bench, extracted, outside CI). The spread follows the period, so the figures at 110 and 151 MHz above are larger.
@@ -583,3 +583,7 @@ Every change that makes Pb fall earlier also widens the gap between ss_cold and 
 On the schematic alone the widths fall well below T/12 at every corner, so a schematic run of pulsegen_blk or of the macro reads short pulses that the drawn core does not have.
 
 Under mismatch (pulsegen_blk, tt, schematic, 10 samples, seed 1) the rms deviation of the five widths from their mean is 3.55 ps with the first sizing and 3.62 ps with Moutnn at 3.2 um, and the worst spread of five widths is 15.2 and 15.0 ps. This figure holds the tap buffers, the combiners and the drivers as well as the shifters, so it does not split out the shifters' share against their 2.5 ps budget. It lies above the 3.1 ps that the three groups' budgets give together.
+
+## CI cost of the redrawn core
+
+CI's run on a clean clone of 23e5c4b took 3500 s and 373.4 CPU-minutes, against 1608 s and 180.4 CPU-minutes on b856292 and the project's budget of 200 CPU-minutes. The extracted phasegen holds 456 devices and 821 capacitors against 320 and 687, because the kept drawing splits the tail and the header into 6 and 8 fingers and adds the twelve tap inverters, and the trim bench at tt alone took 3.6 minutes on an idle machine. Two benches of the working tree also shared the machine during the first 20 minutes of that run, so part of the figure is contention. The wake bench is the longest single run (22.5 minutes at ss_hot). Drawing the tail and the header with the schematic's finger counts and sizing the wake record for the budget are the next steps; no change was made after that run.
