@@ -44,8 +44,9 @@ xring vdd vss ntail ptail en_b kick p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5
 cclk ring_clk vss 4f
 
 * RING NODE WIRING
-* The drawn ring may carry at most 3 fF to the supplies on every ring node and 0.3 fF
-* between the two taps of one stage.
+* The budgeted wiring of a ring node: 3 fF to the supplies and 0.3 fF between the two
+* taps of one stage, which switch against each other. The drawn core carries about
+* 12 fF per node, so this ring is lighter than the extracted one.
 cwire_p0 p0 vss 3f
 cwire_n0 n0 vss 3f
 cpair0 p0 n0 0.3f

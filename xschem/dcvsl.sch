@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l9 lab=ntail}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l10 lab=source}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l12 lab=VSS}
-T {L=0.5 to match the ntail diode. Wide, so that 3.2 times the diode current keeps the top of the range current-controlled at ss, 1.62 V and 85 C} 540 -60 0 0 0.2 0.2 {}
+T {L=0.5 to match the ntail diode, wide for headroom at 1.62 V. It runs at 5.3 times the diode current, and the stage still saturates near code 63 at ss_hot} 540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mloadp W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l13 lab=outn}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l14 lab=outp}
