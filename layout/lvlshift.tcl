@@ -6,7 +6,7 @@ namespace eval lvlshift {
         Mmidp  1.5
         Moutpn 2.0
         Moutpp 3.6
-        Moutnn 2.55
+        Moutnn 3.0
         Moutnp 1.5
     }
 }
@@ -34,8 +34,10 @@ proc draw_lvlshift {} {
         Moutpp  pfet_g5v0d10v5  3.6  0.5    5.0  16.7
         Mmidn   nfet_g5v0d10v5  0.55 0.5    7.0  13.625
         Mmidp   pfet_g5v0d10v5  1.5  0.5    7.0  15.65
-        Moutnn  nfet_g5v0d10v5  2.55 0.5   15.0  12.025
+        Moutnn  nfet_g5v0d10v5  3.0  0.5   15.0  11.8
         Moutnp  pfet_g5v0d10v5  1.5  0.5   15.0  15.05
+        Mcutoff pfet_g5v0d10v5  2.0  0.5   17.0  17.6
+        Massist pfet_g5v0d10v5  2.0  0.5   13.6  18.0
     } {
         if {[dict exists $lvlshift::widths $name]} {
             set w [dict get $lvlshift::widths $name]
@@ -134,6 +136,24 @@ proc draw_lvlshift {} {
         via1    12.47 16.68   12.73 16.94
         via1     8.87 16.68    9.13 16.94
         metal2   8.84 16.65   12.76 16.97
+    }
+
+    # LATCH_N RISE ASSIST
+    # Massist sits against the latch_p line, which reaches its gate on a short stub.
+    # Mcutoff takes outn beside it and latch_n from the lower crossover bar.
+    lappend shapes {*}{
+        metal1  12.75 16.565  13.83 16.795
+        metal1  13.09 18.9    13.32 19.4
+        metal1  15.45 16.165  17.23 16.395
+        metal2  12.16 16.15   16.9  16.47
+        metal2  16.3  16.15   16.9  16.92
+        metal1  16.44 16.57   16.76 16.92
+        via1    16.47 16.6    16.73 16.86
+        metal1  13.83 17.7    14.16 18.02
+        via1    13.87 17.73   14.13 17.99
+        metal2  13.84 17.7    17.54 18.02
+        metal1  17.23 17.7    17.56 18.02
+        via1    17.27 17.73   17.53 17.99
     }
 
     foreach {layer x1 y1 x2 y2} $shapes {

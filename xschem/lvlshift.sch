@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {P rise and Pb fall both follow the fall of latch_n, the fast side of the latch. P fall comes from the slow side and must still land before the next Pb fall, or DG = OR(Pb0, P5) falls late.} 100 -400 0 0 0.25 0.25 {}
+T {P rise and Pb fall both follow the fall of latch_n, the fast side of the latch. P fall follows the rise of latch_n, which the assist pair speeds up, so that P5 falls well before Pb0 and DG = OR(Pb0, P5) falls with Pb0 at every supply.} 100 -400 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -400 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -300 -380 0 0 {name=p_VDDH lab=VDDH}
 C {devices/iopin.sym} -300 -360 0 0 {name=p_VSS lab=VSS}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 80 250 0 0 {name=l17 lab=latch_p}
 C {devices/lab_pin.sym} 120 220 0 0 {name=l18 lab=VDDH}
 C {devices/lab_pin.sym} 120 280 0 0 {name=l19 lab=latch_n}
 C {devices/lab_pin.sym} 120 250 0 0 {name=l20 lab=VDDH}
-T {W=1.5 sets the late rise of latch_n} 140 190 0 0 0.2 0.2 {}
+T {W=1.5 keeper, finishes the rise of latch_n} 140 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 250 0 0 {name=Mloadp W=1.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l21 lab=latch_n}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l22 lab=VDDH}
@@ -76,15 +76,28 @@ C {devices/lab_pin.sym} 320 720 0 0 {name=l38 lab=VDDH}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l39 lab=mid}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l40 lab=VDDH}
 T {W=1.5 sets the Pb fall against the P rise, with the drawn mid node} 340 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 750 0 0 {name=Moutnn W=2.55 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 750 0 0 {name=Moutnn W=3.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l41 lab=mid}
 C {devices/lab_pin.sym} 520 720 0 0 {name=l42 lab=outn}
 C {devices/lab_pin.sym} 520 780 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 520 750 0 0 {name=l44 lab=VSS}
-T {W=2.55 Pb fall} 540 690 0 0 0.2 0.2 {}
+T {W=3.0 Pb fall, with the gate of Mcutoff on Pb} 540 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 750 0 0 {name=Moutnp W=1.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 680 750 0 0 {name=l45 lab=mid}
 C {devices/lab_pin.sym} 720 720 0 0 {name=l46 lab=VDDH}
 C {devices/lab_pin.sym} 720 780 0 0 {name=l47 lab=outn}
 C {devices/lab_pin.sym} 720 750 0 0 {name=l48 lab=VDDH}
 T {W=1.5 Pb rise} 740 690 0 0 0.2 0.2 {}
+T {LATCH_N RISE ASSIST} 100 880 0 0 0.2 0.2 {}
+T {W=2.0 on while latch_p is low} 140 940 0 0 0.2 0.2 {}
+T {W=2.0 off once Pb is high, so the fast fall of latch_n never fights it} 340 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1000 0 0 {name=Massist W=2.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l49 lab=latch_p}
+C {devices/lab_pin.sym} 120 970 0 0 {name=l50 lab=VDDH}
+C {devices/lab_pin.sym} 120 1030 0 0 {name=l51 lab=assist}
+C {devices/lab_pin.sym} 120 1000 0 0 {name=l52 lab=VDDH}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1000 0 0 {name=Mcutoff W=2.0 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l53 lab=outn}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l54 lab=assist}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l55 lab=latch_n}
+C {devices/lab_pin.sym} 320 1000 0 0 {name=l56 lab=VDDH}

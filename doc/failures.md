@@ -72,7 +72,7 @@ With a 20 ps step limit, transients of the trim deck longer than about 70 ns end
 
 The first shifter (cross-coupled latch, trip inverters and a cross-coupled keeper) gave a width sigma of 14.5 ps and a worst spread of five widths of 60 ps in 10 mismatch samples at tt (benches/pulsegen_blk.sp, schematic), against 25 ps. Each width is the difference of two whole chains, shifter k-1's P rise and shifter k's Pb fall, so their mismatch does not cancel. The keeper held both outputs until the slow side of the latch flipped, about 570 ps after the fast side, and that latency carried most of the sigma. Larger devices and a stronger keeper cut it only to 55 ps over three further attempts.
 
-The shifter is now a plain latch with no keeper. outp is one inverter on latch_n and outn two, so P rise and Pb fall, the two edges that set every CG and DG edge, both follow the fast fall of latch_n. The plan's mid-swing crossing of outp and outn therefore holds on the rising edge only (within 17 ps). On the falling edge Pb rises about 300 ps after P falls, which no gate edge uses. The worst spread in 10 samples is now 9.6 ps at tt, 14.9 ps at ss_cold and 7.7 ps at ff_hot (pulsegen_blk, schematic), and the width at ff with VDD 1.62 V and VDDH 3.0 V rose from 288 to 308 ps.
+The shifter is now a plain latch with no keeper. outp is one inverter on latch_n and outn two, so P rise and Pb fall, the two edges that set every CG edge and DG's rise, both follow the fast fall of latch_n. The plan's mid-swing crossing of outp and outn therefore holds on the rising edge only (within 17 ps). On the falling edge Pb rises about 300 ps after P falls. DG's fall also needs P5 low, so that slow edge later set it at a low gate supply (below, drain gate behind P5's fall). The worst spread in 10 samples is now 9.6 ps at tt, 14.9 ps at ss_cold and 7.7 ps at ff_hot (pulsegen_blk, schematic), and the width at ff with VDD 1.62 V and VDDH 3.0 V rose from 288 to 308 ps.
 
 ## Ring range after the heavier shifter input
 
@@ -587,3 +587,35 @@ Under mismatch (pulsegen_blk, tt, schematic, 10 samples, seed 1) the rms deviati
 ## CI cost of the redrawn core
 
 CI's run on a clean clone of 23e5c4b took 3500 s and 373.4 CPU-minutes, against 1608 s and 180.4 CPU-minutes on b856292 and the project's budget of 200 CPU-minutes. The extracted phasegen holds 456 devices and 821 capacitors against 320 and 687, because the kept drawing splits the tail and the header into 6 and 8 fingers and adds the twelve tap inverters, and the trim bench at tt alone took 3.6 minutes on an idle machine. Two benches of the working tree also shared the machine during the first 20 minutes of that run, so part of the figure is contention. The wake bench is the longest single run (22.5 minutes at ss_hot). Drawing the tail and the header with the schematic's finger counts and sizing the wake record for the budget are the next steps; no change was made after that run.
+
+## Drain gate behind P5's fall at a low gate supply
+
+With VDDH at 3.0 V and VDD high or hot, DG overlapped CG1 on the drawn macro. The pulses bench on a1b69cb (`signoff sim signoff/sictap.toml pulses --corner C --at ... --samples 0`, extracted phasegen, outside CI) gave these DG-CG1 overlaps against 30 ps, with every other pair under 10 ps and the sequence right in every period:
+
+| Devices and passives | VDD | VDDH | Temperature | Searched code | DG-CG1 overlap |
+|---|---|---|---|---|---|
+| tt | 1.8 V | 3.0 V | 85 C | 40 | 56.4 ps |
+| tt | 1.98 V | 3.0 V | 85 C | 26 | 82.6 ps |
+| ss, high | 1.98 V | 3.0 V | 85 C | 54 | 129.1 ps |
+| ff, low | 1.98 V | 3.0 V | 85 C | 4 | 47.7 ps |
+
+The wake bench at the tt and ss points found no period in specification (wake_ns 999). DG is OR(Pb0, P5), so it falls only once both are low. Pb0 falls with the fast fall of latch_n in shifter 0. P5 falls with the rise of latch_n in shifter 5, which waits for Minn to pull latch_p down against Mloadp and then for the 1.5 um Mloadn to charge latch_n. A high VDD speeds the thin-oxide pull-downs, and so every fast edge, while a low VDDH and heat slow the thick-oxide pull-up, so P5's fall came after Pb0's. The four sign-off corners pair VDDH 3.0 V only with VDD 1.62 V and slow devices, and at ss_hot the ring stops at 197.5 MHz, whose longer period hides the same lag: pulsegen_blk at 250 MHz with the drawn shifter gives 53.1 ps there.
+
+Each attempt was run on a scratch copy of pulsegen_blk whose shifters are the lvlshift cell extracted alone from the layout (phases at 250 MHz, tt, ss_cold, ss_hot and ff_hot and the four points above). The figures are the worst DG-CG1 s over those eight points (negative is a gap) and the VDDH power of the six shifters at tt.
+
+| Shifter | Worst DG-CG1 s | Shifter power at tt |
+|---|---|---|
+| first sizing | +131.8 ps | 2.784 mW |
+| Mloadn and Mloadp 2.5 um | +1.7 ps | 3.138 mW |
+| Mloadn and Mloadp 3.5 um | -12.6 ps | 3.682 mW |
+| Mloadn 3.0 um | -12.7 ps | 3.250 mW |
+| Mloadn 2.0 um, Mloadp 3.0 um | +83.0 ps | 3.232 mW |
+| assist pair 2.0/2.0 um | +9.8 ps | 2.860 mW |
+| assist pair 2.0/2.0 um, Moutnn 3.0 um (kept) | +4.5 ps | 2.884 mW |
+| assist pair 1.5/1.5 um, Moutnn 2.8 um | +13.2 ps | 2.841 mW |
+| assist pair, Mloadn 1.0 um | +40.1 ps | 2.773 mW |
+| Mloadn a 0.42 um keeper, Mloadp cut off by P with a keeper | +118.5 ps | 2.891 mW |
+
+Wider loads fix the lag but fight Minp and Minn on every fast edge, and that crowbar costs 0.35 to 0.9 mW. The kept fix is an assist pair on latch_n: Massist, gated by latch_p, in series with Mcutoff, gated by Pb. It conducts only while latch_p is low and Pb is still low, which is the rise of latch_n, and Pb has turned it off long before the next fast fall. Its gate on Pb slowed the Pb fall by about 5 ps, which Moutnn at 3.0 um restores. Mloadn stays at 1.5 um, because it still carries most of the rise, and a weaker Mloadn brings the lag back.
+
+The first drawing of the pair put Massist beside outn and ran latch_p to it on 6.5 um of metal 2. It added 1.6 fF to latch_p and the six shifters took 3.028 mW at tt. Massist now sits against the latch_p line, which reaches its gate on a 1 um stub. Against the first sizing, the extracted cell carries 0.7 fF more on latch_p, 1.5 fF on latch_n, 0.9 fF on outn and 1.5 fF on the assist node, and the six shifters take 2.985 mW at tt. In lvlshift_blk (schematic) the delay from the input to P's fall drops from 518.7 to 414.5 ps at tt, while P's rise moves from 250.4 to 256.2 ps.
