@@ -15,7 +15,7 @@ Sictap is a pixel-local gate-driver hard macro for a stacked burst-mode image se
 
 ## Results
 
-The figures below are from CI's run (`.ci/run`, which runs `signoff run` on signoff/phasegen.toml and signoff/sictap.toml and then `make datasheet`) on a clean clone of commit 23e5c4b with an empty HOME (8 cores). The datasheet, doc/datasheet.md, was written by that run and gives the same table with the plots, the model's curves and drift, area, power and a jitter estimate. "extracted phasegen, rest schematic" means that phasegen (the ring and its six shifters) is the extracted layout and the tail bias, pgate, the combiners and the drivers are schematic; signoff's own table says "on the schematic" for these rows, because part of each circuit is schematic. Both runs end SIGNOFF OPEN, and every row that is missed stands in signoff/pending with its reason. The stretch rows are printed and gate nothing.
+The figures below are from CI's run (`.ci/run`, which runs `signoff run` on signoff/phasegen.toml and signoff/sictap.toml and then `make datasheet`) on a clean clone of commit 797eac7 with an empty HOME (8 cores). The datasheet, doc/datasheet.md, was written by that run and gives the same table with the plots, the model's curves and drift, area, power and a jitter estimate. "extracted phasegen, rest schematic" means that phasegen (the ring and its six shifters) is the extracted layout and the tail bias, pgate, the combiners and the drivers are schematic; signoff's own table says "on the schematic" for these rows, because part of each circuit is schematic. Both runs end SIGNOFF OPEN, and every row that is missed stands in signoff/pending with its reason. The stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -27,17 +27,17 @@ The figures below are from CI's run (`.ci/run`, which runs `signoff run` on sign
 | Smallest tail-current step, fixed-seed mismatch | at least 0 | 0.3735 % | tt sample 3 | schematic | met |
 | Main function at typical: periods with the right sequence, of the last 8 | at least 8 | 8 | tt | extracted phasegen, rest schematic | met |
 | Main function at every corner: periods with the right sequence, of the last 8 | at least 8 | 8 | tt | extracted phasegen, rest schematic | met |
-| Collection-gate pulse width at 50% of the gate swing, each gate | at least 293, at most 373 | 428.5 ps | ss_hot | extracted phasegen, rest schematic | missed |
+| Collection-gate pulse width at 50% of the gate swing, each gate | at least 293, at most 373 | 427.1 ps | ss_hot | extracted phasegen, rest schematic | missed |
 | Spread of width across the five collection gates | at most 25 | 8.4 ps | ss_cold | extracted phasegen, rest schematic | met |
-| Spread of width across the five collection gates, fixed-seed mismatch | at most 25 | 37.6 ps | tt sample 3 | extracted phasegen, rest schematic | missed |
-| Time both gates of an adjacent pair (drain included) are above 50% of the gate swing | at most 30 | 10.7 ps | ff_hot | extracted phasegen, rest schematic | met |
-| Active power from both supplies with all six loads | at most 10 | 9.748 mW | tt | extracted phasegen, rest schematic | met |
+| Spread of width across the five collection gates, fixed-seed mismatch | at most 25 | 29.2 ps | tt sample 7 | extracted phasegen, rest schematic | missed |
+| Time both gates of an adjacent pair (drain included) are above 50% of the gate swing | at most 30 | 9.4 ps | ss_cold | extracted phasegen, rest schematic | met |
+| Active power from both supplies with all six loads | at most 10 | 9.937 mW | tt | extracted phasegen, rest schematic | met |
 | Enable to the first of the in-specification pulses, code from retention | at most 40 | 999 ns | ss_cold | extracted phasegen, rest schematic | missed |
-| Power-down current from both supplies, retention kept | at most 2 | 0.6568 uA | ff_hot | extracted phasegen, rest schematic | met |
+| Power-down current from both supplies, retention kept | at most 2 | 0.65697 uA | ff_hot | extracted phasegen, rest schematic | met |
 | Enable to oscillation, ring forced into its latched state | at most 40 | 30.362 ns | ss_cold | schematic | met |
 | Enable to the self-biased reference within 2% of its final current | at most 40 | 27.579 ns | ss_hot | schematic | met |
 | Phase margin of the self-biased reference's loop | at least 45 | 75.108 deg | ss_cold | schematic | met |
-| Real-number model against the transistors on the trimmed frequency | at most 1 | 0.0204 % | tt | model against extracted phasegen | met |
+| Real-number model against the transistors on the trimmed frequency | at most 1 | 0.0203 % | tt | model against extracted phasegen | met |
 | Self-checking trim bench around the model: failed checks | at most 0 | 0 | tt | RTL and model, Icarus | met |
 | Self-checking trim bench around the model: cases run | at least 2 | 21 | tt | RTL and model, Icarus | met |
 | Output bits unknown after reset, Icarus | at most 0 | 0 | tt | RTL and model, Icarus | met |
@@ -45,22 +45,28 @@ The figures below are from CI's run (`.ci/run`, which runs `signoff run` on sign
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0764 ns | tt | stock OpenROAD flow, sky130hd | met |
 | Violations left by the detailed router | at most 0 | 0 | tt | stock OpenROAD flow, sky130hd | met |
 | Ring frequency in the 400 MHz range, searched code | at least 390, at most 410 | 215.24 MHz | ss_cold | extracted phasegen, rest schematic | missed (stretch) |
-| Collection-gate pulse width in the 400 MHz range | at least 168, at most 248 | 399 ps | ss_cold | extracted phasegen, rest schematic | missed (stretch) |
+| Collection-gate pulse width in the 400 MHz range | at least 168, at most 248 | 398.4 ps | ss_cold | extracted phasegen, rest schematic | missed (stretch) |
 | Gate pulses cut short around power-down entry and release: a CG under 293 ps, DG low under 5 x 293 ps or high under 7 x 293 ps | at most 0 | 0 | tt | extracted phasegen, rest schematic | met |
 | Power-down intervals in which a collection gate left low or the drain gate left high, judged from en_h's fall | at most 0 | 0 | tt | extracted phasegen, rest schematic | met |
 | en_h after rst_n with en low and pgate's storage set to running | at most 0.3 | 1.3588e-08 V | ff_hot | schematic | met |
-| Supply current after rst_n with en low and pgate's storage set to running | at most 2 | 0.68204 uA | ff_hot | schematic | met |
-| en_h with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at most 10 | 0.0069463 % | ss_hot | extracted phasegen, rest schematic | met |
-| Highest collection gate with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at most 10 | 7.4605 % | ss_cold | extracted phasegen, rest schematic | met |
-| Lowest drain gate with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at least 90 | 100 % | tt | extracted phasegen, rest schematic | met |
-| en_h just before VDD is lost in the unpowered bench, in percent of VDDH (the case ran) | at least 90 | 100 % | ff_hot | extracted phasegen, rest schematic | met |
+| Supply current after rst_n with en low and pgate's storage set to running | at most 2 | 0.68215 uA | ff_hot | schematic | met |
+| en_h with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at most 10 | 0.0091103 % | ff_hot | extracted phasegen, rest schematic | met |
+| Highest collection gate with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at most 10 | 7.6408 % | ss_cold | extracted phasegen, rest schematic | met |
+| Lowest drain gate with VDD absent, ramping under reset, or lost while running, in percent of VDDH | at least 90 | 100 % | ff_hot | extracted phasegen, rest schematic | met |
+| en_h just before VDD is lost in the unpowered bench, in percent of VDDH (the case ran) | at least 90 | 99.983 % | ss_hot | extracted phasegen, rest schematic | met |
 | Smallest tail-current step over the 63 code steps, predicted by the model from its extracted bit currents, in units of the code-0 step | at least 0.5 | 0.956 | tt | model against extracted phasegen | met |
+| Pair overlap (drain included) at VDDH 3.0 V and 85 C, typical devices, VDD 1.8 and 1.98 V | at most 30 | 0 ps | tt temp=85 vdd=1.8 vddh=3.0 | extracted phasegen, rest schematic | met |
+| Pair overlap (drain included) at VDD 1.98 V, VDDH 3.0 V and 85 C, slow and fast devices with their corners' passives | at most 30 | 5.3 ps | ss_hot temp=85 vdd=1.98 vddh=3.0 | extracted phasegen, rest schematic | met |
+| Collection-gate pulse width at VDDH 3.0 V and 85 C, typical devices, VDD 1.8 and 1.98 V | at least 293, at most 373 | 320 ps | tt temp=85 vdd=1.8 vddh=3.0 | extracted phasegen, rest schematic | met |
+| Collection-gate pulse width at VDD 1.98 V, VDDH 3.0 V and 85 C, slow and fast devices with their corners' passives | at least 293, at most 373 | 317.9 ps | ss_hot temp=85 vdd=1.98 vddh=3.0 | extracted phasegen, rest schematic | met |
+| Enable to in-specification pulses at VDDH 3.0 V and 85 C, typical devices, VDD 1.8 and 1.98 V | at most 40 | 31.56 ns | tt temp=85 vdd=1.8 vddh=3.0 | extracted phasegen, rest schematic | met |
+| Enable to in-specification pulses at VDD 1.98 V, VDDH 3.0 V and 85 C, slow and fast devices with their corners' passives | at most 40 | 30.19 ns | ss_hot temp=85 vdd=1.98 vddh=3.0 | extracted phasegen, rest schematic | met |
 | phasegen alone: spread of the twelve tap intervals of the running ring | at most 6 | 10.633 ps | ss_cold | extracted phasegen | missed |
 | phasegen alone: spread of the twelve intervals of the buffered taps, the shifters' inputs | at most 6 | 13.403 ps | ss_hot | extracted phasegen | missed |
 
-The missed rows at the slow corners share one cause: the drawn ring nodes carry about 12 fF of wiring each against the 3 fF that the range was sized for. At ss_cold and ss_hot the search ends at code 63 with 201.5 and 197.5 MHz, so every width is near T/12 of that ring (419 to 429 ps) and no wake reaches in-specification pulses. At tt and ff_hot every other row is met, with the tt search at code 31. The spread under mismatch is 7.3 to 37.6 ps over the ten samples, most of it from the cross-coupled loads. The redrawn core's tap intervals spread by 6.2 to 10.6 ps at code 0, against 26 to 58 ps on the first drawing. doc/failures.md records the tap-load table, the sigma budget by group, the stage and bias study on the budgeted load and both redrawing passes.
+The missed rows at the slow corners share one cause: the drawn ring nodes carry about 12 fF of wiring each against the 3 fF that the range was sized for. At ss_cold and ss_hot the search ends at code 63 with 201.5 and 197.5 MHz, so every width is near T/12 of that ring (418 to 428 ps) and no wake reaches in-specification pulses. At tt and ff_hot every other row is met, with the tt search at code 31, and active power at tt is 9.937 mW, 0.06 mW under its limit. The spread under mismatch is 8.0 to 29.2 ps over the ten samples, most of it from the cross-coupled loads. The rows at VDDH 3.0 V and 85 C hold the drain-gate handoff at the supplies where the shifter's slower edge came latest (doc/failures.md, drain gate behind P5's fall). The redrawn core's tap intervals spread by 6.2 to 10.6 ps at code 0, against 26 to 58 ps on the first drawing. doc/failures.md records the tap-load table, the sigma budget by group, the stage and bias study on the budgeted load and both redrawing passes.
 
-The drawn core itself (signoff/phasegen.toml) passes DRC in both decks and LVS, and its planted fault is caught. All four planted faults of the macro are caught: ring_no_crossover (startup bench), pgate_bleed_off (unpowered bench), top_bit_unit_missing (the model's predicted DAC step reads about 0) and nearer_reversed (the logic bench). The crossings off the four corners are in doc/crossings.md (schematic, before the core was drawn; the ring and tail bias alone also ran at every crossing on the schematic with the budgeted tap wiring, doc/failures.md), and the design failures met so far with their causes in doc/failures.md.
+The drawn core itself (signoff/phasegen.toml) passes DRC in both decks and LVS, and its planted fault is caught. All four planted faults of the macro are caught: ring_no_crossover (startup bench), pgate_bleed_off (unpowered bench), top_bit_unit_missing (the model's predicted DAC step reads about 0) and nearer_reversed (the logic bench). The crossings off the four corners are in doc/crossings.md (schematic, before the core was drawn, except the pulses bench, which ran on the drawn core at every crossing of the supply and temperature ends; the ring and tail bias alone also ran at every crossing on the schematic with the budgeted tap wiring, doc/failures.md), and the design failures met so far with their causes in doc/failures.md.
 
 ## Use
 
@@ -102,7 +108,7 @@ The project needs the `signoff` command installed on the machine; it is the proj
 - en_h changes only on a falling edge of p1 (7T/12), so with pgate's delay it reaches the combiners inside the drain-gate window and power-down entry and release never cut a pulse.
 - Without VDD, an always-on bleed in pgate's enable shifter pulls en_h low, so the collection gates stay low and the drain gate high while VDD is absent, ramping under reset or lost while running.
 - Every CG edge and DG's rise follow the fast fall of a shifter's latch (P rising, Pb falling), and the 3.3 V rising and falling edges are balanced through the shifter, the combiners and the drivers. The shifter's Pb driver (Mmidp) is sized for the wiring of the drawn mid node.
-- DG's fall also needs P5 low, which follows the latch's slower rise. An assist pair in each shifter (Massist on latch_p, in series with Mcutoff on Pb) pulls latch_n up only during that rise and is off before the next fast fall, so P5 falls well before Pb0 at every crossing of the supply and temperature ranges. The overlap, width and wake rows are also run at VDDH 3.0 V and 85 C with VDD at 1.8 and 1.98 V, where the lag was largest.
+- DG's fall also needs P5 low, which follows the latch's slower rise. An assist pair in each shifter (Massist on latch_p, in series with Mcutoff on Pb) pulls latch_n up only during that rise and is off before the next fast fall, so P5 falls well before Pb0 at every crossing of the supply and temperature ranges. The overlap, width and wake rows are also run at VDDH 3.0 V and 85 C (typical devices at VDD 1.8 and 1.98 V, slow and fast devices at 1.98 V), where the lag was largest.
 - The real-number model (rtl/sictap_model.sv) gives the ring frequency against code, supply and temperature from the measured bit currents and a four-term law of the starved stage delay, and the edges of the twelve phases and the six gates from the path delays. The model bench extracts its parameters at each corner from block simulations and compares it with the transistors at the code that the search finds on the model. The datasheet's curves and drift come from it.
 - The range input adds a copy of the reference current to the DAC's diode, so the base and every unit rise by 1.6 together, and the search's window shortens to 160 reference cycles so that 400 MHz also counts 256.
 - doc/design_review.rst holds the review of the plan and of the landed design, doc/failures.md the design failures met so far, doc/crossings.md the runs off the corners.
@@ -146,22 +152,22 @@ The command benches share scripts/corebench.tcl. Each holds one ngspice session 
 
 benches/blocks.toml includes the macro's configuration and adds the block benches (ring_blk, pulsegen_blk, lvlshift_blk, pgate_blk, ringcode, fi) and the crossing corners, for `make sim`, `make mc` and the crossings. CI does not run it.
 
-Bench times from CI's own run on a clean clone of 23e5c4b (8 cores), each run on one thread, taken from the file times of each run folder by scripts/benchtimes.tcl. Runs that share the machine wait, so these add up to more than the CPU time that CI measures. For the first 20 minutes of that run two benches of the working tree shared the machine with it.
+Bench times from CI's own run on a clean clone of 797eac7 (8 cores), each run on one thread, taken from the file times of each run folder by scripts/benchtimes.tcl. Runs that share the machine wait, so these add up to more than the CPU time that CI measures. Two pulses runs of the working tree at the lowest priority (nice 19) shared the machine with it.
 
 | Bench | Runs | Time, all runs | Longest run |
 |---|---|---|---|
-| trim | 4 | 24.5 min | 7.3 min |
-| dac | 24 | 5.0 min | 0.2 min |
-| pulses | 14 | 117.2 min | 9.9 min |
-| wake | 4 | 86.6 min | 22.5 min |
-| standby | 1 | 16.1 min | 16.1 min |
-| startup | 4 | 16.8 min | 4.4 min |
-| stability | 4 | 0.1 min | 0.1 min |
-| unpowered | 4 | 19.0 min | 5.4 min |
-| model | 4 | 22.8 min | 6.1 min |
-| fast | 1 | 7.7 min | 7.7 min |
-| flow | 1 | 5.0 min | 5.0 min |
+| trim | 4 | 18.2 min | 5.3 min |
+| dac | 24 | 3.2 min | 0.2 min |
+| pulses | 18 | 112.6 min | 7.3 min |
+| wake | 8 | 109.8 min | 15.3 min |
+| standby | 1 | 10.8 min | 10.8 min |
+| startup | 4 | 11.1 min | 3.2 min |
+| stability | 4 | 0.1 min | 0.0 min |
+| unpowered | 4 | 11.1 min | 3.3 min |
+| model | 4 | 13.2 min | 3.6 min |
+| fast | 1 | 4.7 min | 4.7 min |
+| flow | 1 | 4.4 min | 4.4 min |
 | logic | 1 | 1.9 min | 1.9 min |
-| all benches | | 322.7 min | |
+| all benches | | 301.1 min | |
 
-The planted faults rerun their rows: ring_no_crossover the startup bench at four corners, pgate_bleed_off the unpowered bench at four corners, top_bit_unit_missing the model bench at tt, nearer_reversed the logic bench, and kick_tie_missing only LVS; together they took 687 s of wall time. That CI run took 3500 s (58 minutes) and 373.4 CPU-minutes, as its last line prints, which is over the project's budget of 200 CPU-minutes. The extracted core holds 456 devices against 320 on the first drawing (the tail and header are drawn in 6 and 8 fingers, and the twelve tap inverters are new), and the trim bench alone at tt took 3.6 minutes on an idle machine against 2.6 minutes under load before. The longest single run, a wake run of 22.5 minutes, sets the floor on any number of cores, and a 2-core machine would not finish within CI's 120 minutes.
+The planted faults rerun their rows: ring_no_crossover the startup bench at four corners, pgate_bleed_off the unpowered bench at four corners, top_bit_unit_missing the model bench at tt, nearer_reversed the logic bench, and kick_tie_missing only LVS; together they took 406 s of wall time. That CI run took 3185 s (53 minutes) and 335.1 CPU-minutes, as its last line prints, which is over the project's budget of 200 CPU-minutes. The rows at VDDH 3.0 V and 85 C add four pulses runs and four wake runs to it (21 and 51 minutes of bench time). The extracted core holds 468 devices against 320 on the first drawing (the tail and header are drawn in 6 and 8 fingers, the twelve tap inverters are new, and each shifter has its assist pair), and a wake run of about 15 minutes is the longest. A 2-core machine would not finish within CI's 120 minutes.

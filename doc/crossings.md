@@ -1,6 +1,6 @@
 # Crossings
 
-Before the corners count as closed, each block's shortest bench is run once at the points that the operating ranges allow off the sign-off corners. The crossing corners are defined in benches/blocks.toml, and every figure below is from the schematic with the estimated wire loads that it carried before phasegen was drawn, run with `signoff sim benches/blocks.toml BENCH --corner NAME --samples 0`. The crossings have not been run again on the drawn core.
+Before the corners count as closed, each block's shortest bench is run once at the points that the operating ranges allow off the sign-off corners. The crossing corners are defined in benches/blocks.toml, and every figure below is from the schematic with the estimated wire loads that it carried before phasegen was drawn, run with `signoff sim benches/blocks.toml BENCH --corner NAME --samples 0`. Only the pulses bench has been run again on the drawn core, at every crossing of the supply and temperature ends (the last section). The other benches have not.
 
 | Corner | Process | VDD | VDDH | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -126,6 +126,41 @@ The outputs cross at about 69% of VDDH, because the rising and falling edges are
 ## Ring and shifters (ring_blk at code 23)
 
 The five intervals from P(k-1) rising to Pbk falling, and the twelve tap intervals of the 1.8 V ring, stay within 0.11 ps and 0.34 ps of each other at every crossing, with the ring between 212 and 344 MHz at this fixed code. Run folders were build/main_work/x_blocks/spec/ring_blk/CORNER.
+
+## Drain-gate handoff on the drawn core (pulses bench)
+
+The whole macro, phasegen extracted with the shifter's assist pair (design of commit 797eac7), at every combination of typical, slow and fast devices with both ends of VDD, VDDH and temperature, each process with its sign-off corner's passives. Each line is one run of `signoff sim signoff/sictap.toml pulses --corner C --at vdd=V --at vddh=H --at temp=T --samples 0`, outside CI, with the search on the whole core. The worst overlap covers all six adjacent pairs, and the DG-CG1 column is that pair alone.
+
+| Devices | VDD | VDDH | Temperature | Passives | Code | Ring (MHz) | Widths (ps) | Worst overlap (ps) | DG-CG1 (ps) | Good periods of 8 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 V | 3.0 V | -20 C | nominal | 63 | 238.9 | 349.8 to 357.1 | 5.3 | 0.0 | 8 |
+| tt | 1.62 V | 3.0 V | 85 C | nominal | 63 | 231.7 | 348.9 to 356.4 | 0.0 | 0.0 | 8 |
+| tt | 1.62 V | 3.6 V | -20 C | nominal | 63 | 238.9 | 354.4 to 361.5 | 9.8 | 0.0 | 8 |
+| tt | 1.62 V | 3.6 V | 85 C | nominal | 63 | 231.7 | 355.3 to 362.3 | 0.0 | 0.0 | 8 |
+| tt | 1.98 V | 3.0 V | -20 C | nominal | 16 | 251.0 | 335.5 to 342.0 | 5.8 | 0.0 | 8 |
+| tt | 1.98 V | 3.0 V | 85 C | nominal | 26 | 248.8 | 323.1 to 330.3 | 0.0 | 0.0 | 8 |
+| tt | 1.98 V | 3.6 V | -20 C | nominal | 16 | 251.0 | 343.5 to 349.8 | 13.8 | 0.0 | 8 |
+| tt | 1.98 V | 3.6 V | 85 C | nominal | 26 | 248.8 | 336.5 to 343.0 | 4.6 | 0.0 | 8 |
+| ss | 1.62 V | 3.0 V | -20 C | high | 63 | 201.5 | 418.0 to 426.5 | 9.4 | 0.0 | 8 |
+| ss | 1.62 V | 3.0 V | 85 C | high | 63 | 197.5 | 418.9 to 427.1 | 1.2 | 0.0 | 8 |
+| ss | 1.62 V | 3.6 V | -20 C | high | 63 | 201.5 | 417.5 to 425.8 | 8.8 | 0.0 | 8 |
+| ss | 1.62 V | 3.6 V | 85 C | high | 63 | 197.5 | 418.3 to 426.1 | 0.4 | 0.0 | 8 |
+| ss | 1.98 V | 3.0 V | -20 C | high | 32 | 249.4 | 338.0 to 344.5 | 6.6 | 0.0 | 8 |
+| ss | 1.98 V | 3.0 V | 85 C | high | 54 | 249.9 | 317.9 to 325.3 | 5.3 | 5.3 | 8 |
+| ss | 1.98 V | 3.6 V | -20 C | high | 32 | 249.4 | 345.1 to 351.4 | 13.7 | 0.0 | 8 |
+| ss | 1.98 V | 3.6 V | 85 C | high | 54 | 249.9 | 333.9 to 340.4 | 3.7 | 0.0 | 8 |
+| ff | 1.62 V | 3.0 V | -20 C | low | 20 | 250.6 | 335.2 to 342.1 | 6.6 | 0.0 | 8 |
+| ff | 1.62 V | 3.0 V | 85 C | low | 28 | 250.3 | 321.4 to 328.7 | 0.0 | 0.0 | 8 |
+| ff | 1.62 V | 3.6 V | -20 C | low | 20 | 250.6 | 344.7 to 351.4 | 15.9 | 0.0 | 8 |
+| ff | 1.62 V | 3.6 V | 85 C | low | 28 | 250.3 | 333.7 to 340.5 | 4.7 | 0.0 | 8 |
+| ff | 1.98 V | 3.0 V | -20 C | low | 0 | 248.4 | 341.0 to 347.8 | 7.7 | 0.0 | 8 |
+| ff | 1.98 V | 3.0 V | 85 C | low | 4 | 249.2 | 325.6 to 333.1 | 0.0 | 0.0 | 8 |
+| ff | 1.98 V | 3.6 V | -20 C | low | 0 | 248.4 | 351.2 to 357.8 | 17.9 | 0.0 | 8 |
+| ff | 1.98 V | 3.6 V | 85 C | low | 4 | 249.2 | 340.0 to 346.9 | 9.0 | 0.0 | 8 |
+
+Every handoff holds at every point. The worst overlap is 17.9 ps, between collection gates with fast devices at 1.98 V, 3.6 V and -20 C, and DG-CG1 is at most 5.3 ps. Before the assist pair DG-CG1 reached 129.1 ps at slow devices with 1.98 V, 3.0 V and 85 C (doc/failures.md, drain gate behind P5's fall). Where VDD is 1.62 V with typical or slow devices the search ends at code 63 below 243.75 MHz, so the frequency row fails there and the widths follow that ring's T/12 (outside the width row with slow devices). Those are the range misses of the drawn tap load, not handoff faults.
+
+pulsegen_blk, with the schematic shifters and ideal-timed phases, at the same 24 points (`signoff sim benches/blocks.toml pulsegen_blk --corner C --at vdd=1.62,1.98 --at vddh=3.0,3.6 --at temp=-20,85`) leaves a gap at DG-CG1 of 28.4 to 57.8 ps and keeps every CG gated after en_h falls. Its widths read 10 to 73 ps short of T/12, because the schematic lacks the drawn mid node (doc/failures.md, shifter balance).
 
 ## Still open
 

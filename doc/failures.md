@@ -599,9 +599,9 @@ With VDDH at 3.0 V and VDD high or hot, DG overlapped CG1 on the drawn macro. Th
 | ss, high | 1.98 V | 3.0 V | 85 C | 54 | 129.1 ps |
 | ff, low | 1.98 V | 3.0 V | 85 C | 4 | 47.7 ps |
 
-The wake bench at the tt and ss points found no period in specification (wake_ns 999). DG is OR(Pb0, P5), so it falls only once both are low. Pb0 falls with the fast fall of latch_n in shifter 0. P5 falls with the rise of latch_n in shifter 5, which waits for Minn to pull latch_p down against Mloadp and then for the 1.5 um Mloadn to charge latch_n. A high VDD speeds the thin-oxide pull-downs, and so every fast edge, while a low VDDH and heat slow the thick-oxide pull-up, so P5's fall came after Pb0's. The four sign-off corners pair VDDH 3.0 V only with VDD 1.62 V and slow devices, and at ss_hot the ring stops at 197.5 MHz, whose longer period hides the same lag: pulsegen_blk at 250 MHz with the drawn shifter gives 53.1 ps there.
+The wake bench at the tt and ss points found no period in specification (wake_ns 999). DG is OR(Pb0, P5), so it falls only once both are low. Pb0 falls with the fast fall of latch_n in shifter 0. P5 falls with the rise of latch_n in shifter 5, which waits for Minn to pull latch_p down against Mloadp and then for the 1.5 um Mloadn to charge latch_n. A high VDD speeds the thin-oxide pull-downs, and so every fast edge, while a low VDDH and heat slow the thick-oxide pull-up, so P5's fall came after Pb0's. The four sign-off corners pair VDDH 3.0 V only with VDD 1.62 V and slow devices, and at ss_hot the ring stops at 197.5 MHz, whose longer period hides the same lag: the copy of pulsegen_blk below, at 250 MHz with the drawn shifter, gives 53.1 ps there.
 
-Each attempt was run on a scratch copy of pulsegen_blk whose shifters are the lvlshift cell extracted alone from the layout (phases at 250 MHz, tt, ss_cold, ss_hot and ff_hot and the four points above). The figures are the worst DG-CG1 s over those eight points (negative is a gap) and the VDDH power of the six shifters at tt.
+Each attempt was run on a scratch copy of pulsegen_blk whose shifters are the first sizing's lvlshift cell extracted alone from the layout, with the resized or added devices as schematic devices without wiring, and phases at 250 MHz. The figures are the worst DG-CG1 s (negative is a gap) over tt, ss_cold, ss_hot, ff_hot and the four points above, or over tt, ss_hot and the tt and ss points at 1.98 V where marked, and the VDDH power of the six shifters at tt.
 
 | Shifter | Worst DG-CG1 s | Shifter power at tt |
 |---|---|---|
@@ -612,10 +612,12 @@ Each attempt was run on a scratch copy of pulsegen_blk whose shifters are the lv
 | Mloadn 2.0 um, Mloadp 3.0 um | +83.0 ps | 3.232 mW |
 | assist pair 2.0/2.0 um | +9.8 ps | 2.860 mW |
 | assist pair 2.0/2.0 um, Moutnn 3.0 um (kept) | +4.5 ps | 2.884 mW |
-| assist pair 1.5/1.5 um, Moutnn 2.8 um | +13.2 ps | 2.841 mW |
-| assist pair, Mloadn 1.0 um | +40.1 ps | 2.773 mW |
-| Mloadn a 0.42 um keeper, Mloadp cut off by P with a keeper | +118.5 ps | 2.891 mW |
+| assist pair 1.5/1.5 um, Moutnn 2.8 um | +13.2 ps (four points) | 2.841 mW |
+| assist pair, Mloadn 1.0 um | +40.1 ps (four points) | 2.773 mW |
+| assist pair 2.5/2.5 um, Mloadn a 0.42 um keeper, Mloadp cut off by P beside a 0.42 um keeper (drawn pair's cell) | +118.5 ps (four points) | 2.891 mW |
 
 Wider loads fix the lag but fight Minp and Minn on every fast edge, and that crowbar costs 0.35 to 0.9 mW. The kept fix is an assist pair on latch_n: Massist, gated by latch_p, in series with Mcutoff, gated by Pb. It conducts only while latch_p is low and Pb is still low, which is the rise of latch_n, and Pb has turned it off long before the next fast fall. Its gate on Pb slowed the Pb fall by about 5 ps, which Moutnn at 3.0 um restores. Mloadn stays at 1.5 um, because it still carries most of the rise, and a weaker Mloadn brings the lag back.
 
 The first drawing of the pair put Massist beside outn and ran latch_p to it on 6.5 um of metal 2. It added 1.6 fF to latch_p and the six shifters took 3.028 mW at tt. Massist now sits against the latch_p line, which reaches its gate on a 1 um stub. Against the first sizing, the extracted cell carries 0.7 fF more on latch_p, 1.5 fF on latch_n, 0.9 fF on outn and 1.5 fF on the assist node, and the six shifters take 2.985 mW at tt. In lvlshift_blk (schematic) the delay from the input to P's fall drops from 518.7 to 414.5 ps at tt, while P's rise moves from 250.4 to 256.2 ps.
+
+On the macro with the drawn pair (pulses and wake benches, extracted phasegen, `signoff sim` outside CI on the design of 797eac7), DG-CG1 is 0 ps at both tt points, 5.3 ps at ss with VDD 1.98 V and 0 ps at ff with VDD 1.98 V, and the wake there takes 31.56, 29.52, 30.19 and 29.17 ns. CI's run on a clean clone of 797eac7 holds these points as rows and gives the same figures. At the four corners the worst overlap is 9.4 ps (ss_cold), the tt widths are 334.6 to 341.1 ps and the ff_hot widths 340.0 to 346.9 ps. Active power at tt rose from 9.748 to 9.937 mW, 1.740 mW from VDD and 8.197 mW from VDDH, which leaves 0.06 mW under the specification's 10 mW. Every crossing of the supply and temperature ends is in doc/crossings.md.
