@@ -158,7 +158,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - The interval sigma budget is set by group with the gate area that each needs (doc/failures.md, tap load and sigma budget). The tap buffer's input doubled for its share (7.7 to 3.0 ps). The loads measure 8.4 ps at the lighter bias against 2.5 ps; a header per side cut them to 1.6 ps but spread f(0) over process to 1.68 : 1, and longer loads slowed the ring by 28%. Still open.
      - spread_mismatch (pending), the per-group table in doc/failures.md.
    * - F1
-     - VDDH 3.0 V with VDD high or hot: P5 fell after Pb0, and DG overlapped CG1 by up to 129 ps.
+     - VDDH 3.0 V with VDD high or hot: P5 fell after Pb0, and DG overlapped CG1 by up to 129 ps on the drawn core.
      - high
      - Assist pair on latch_n, cut off by Pb.
      - overlap, width and wake rows at VDDH 3.0 V, 85 C.

@@ -140,7 +140,8 @@ proc draw_lvlshift {} {
 
     # LATCH_N RISE ASSIST
     # Massist sits against the latch_p line, which reaches its gate on a short stub.
-    # Mcutoff takes outn beside it and latch_n from the lower crossover bar.
+    # Mcutoff, beside the outn inverter, takes outn on metal 1 and latch_n from the
+    # lower crossover bar.
     lappend shapes {*}{
         metal1  12.75 16.565  13.83 16.795
         metal1  13.09 18.9    13.32 19.4

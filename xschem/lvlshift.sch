@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 80 250 0 0 {name=l17 lab=latch_p}
 C {devices/lab_pin.sym} 120 220 0 0 {name=l18 lab=VDDH}
 C {devices/lab_pin.sym} 120 280 0 0 {name=l19 lab=latch_n}
 C {devices/lab_pin.sym} 120 250 0 0 {name=l20 lab=VDDH}
-T {W=1.5 keeper, finishes the rise of latch_n} 140 190 0 0 0.2 0.2 {}
+T {W=1.5 carries most of the rise of latch_n, beside the assist pair} 140 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 250 0 0 {name=Mloadp W=1.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l21 lab=latch_n}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l22 lab=VDDH}

@@ -108,7 +108,7 @@ The project needs the `signoff` command installed on the machine; it is the proj
 - en_h changes only on a falling edge of p1 (7T/12), so with pgate's delay it reaches the combiners inside the drain-gate window and power-down entry and release never cut a pulse.
 - Without VDD, an always-on bleed in pgate's enable shifter pulls en_h low, so the collection gates stay low and the drain gate high while VDD is absent, ramping under reset or lost while running.
 - Every CG edge and DG's rise follow the fast fall of a shifter's latch (P rising, Pb falling), and the 3.3 V rising and falling edges are balanced through the shifter, the combiners and the drivers. The shifter's Pb driver (Mmidp) is sized for the wiring of the drawn mid node.
-- DG's fall also needs P5 low, which follows the latch's slower rise. An assist pair in each shifter (Massist on latch_p, in series with Mcutoff on Pb) pulls latch_n up only during that rise and is off before the next fast fall, so P5 falls well before Pb0 at every crossing of the supply and temperature ranges. The overlap, width and wake rows are also run at VDDH 3.0 V and 85 C (typical devices at VDD 1.8 and 1.98 V, slow and fast devices at 1.98 V), where the lag was largest.
+- DG's fall also needs P5 low, which follows the latch's slower rise. An assist pair in each shifter (Massist on latch_p, in series with Mcutoff on Pb) pulls latch_n up only during that rise and is off before the next fast fall, so P5 falls well before Pb0 at every crossing of the supply and temperature ranges (pulses bench on the extracted core, doc/crossings.md). The overlap, width and wake rows are also run at VDDH 3.0 V and 85 C (typical devices at VDD 1.8 and 1.98 V, slow and fast devices at 1.98 V), where the lag was largest.
 - The real-number model (rtl/sictap_model.sv) gives the ring frequency against code, supply and temperature from the measured bit currents and a four-term law of the starved stage delay, and the edges of the twelve phases and the six gates from the path delays. The model bench extracts its parameters at each corner from block simulations and compares it with the transistors at the code that the search finds on the model. The datasheet's curves and drift come from it.
 - The range input adds a copy of the reference current to the DAC's diode, so the base and every unit rise by 1.6 together, and the search's window shortens to 160 reference cycles so that 400 MHz also counts 256.
 - doc/design_review.rst holds the review of the plan and of the landed design, doc/failures.md the design failures met so far, doc/crossings.md the runs off the corners.
