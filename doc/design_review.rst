@@ -162,3 +162,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - high
      - Assist pair on latch_n, cut off by Pb.
      - overlap, width and wake rows at VDDH 3.0 V, 85 C.
+   * - F2
+     - Drawn tap wiring: at VDD 1.62 V typical devices end the search at code 63 below 243.75 MHz; ff_cold stops at code 0, stepping over 1.5%.
+     - high
+     - None; rows stay missed.
+     - pulses bench, 24 crossings.

@@ -158,12 +158,13 @@ The whole macro, phasegen extracted with the shifter's assist pair (design of co
 | ff | 1.98 V | 3.6 V | -20 C | low | 0 | 248.4 | 351.2 to 357.8 | 17.9 | 0.0 | 8 |
 | ff | 1.98 V | 3.6 V | 85 C | low | 4 | 249.2 | 340.0 to 346.9 | 9.0 | 0.0 | 8 |
 
-Every handoff holds at every point. The worst overlap is 17.9 ps, between collection gates with fast devices at 1.98 V, 3.6 V and -20 C, and DG-CG1 is at most 5.3 ps. Before the assist pair DG-CG1 reached 129.1 ps at slow devices with 1.98 V, 3.0 V and 85 C (doc/failures.md, drain gate behind P5's fall). Where VDD is 1.62 V with typical or slow devices the search ends at code 63 below 243.75 MHz, so the frequency row fails there and the widths follow that ring's T/12 (outside the width row with slow devices). Those are the range misses of the drawn tap load, not handoff faults.
+Every handoff holds at every point. The worst overlap is 17.9 ps, between collection gates with fast devices at 1.98 V, 3.6 V and -20 C, and DG-CG1 is at most 5.3 ps. Before the assist pair DG-CG1 reached 129.1 ps at slow devices with 1.98 V, 3.0 V and 85 C (doc/failures.md, drain gate behind P5's fall). Where VDD is 1.62 V with typical or slow devices the search ends at code 63 below 243.75 MHz, so the frequency row and the code-63 range row fail there, and the widths follow that ring's T/12 (outside the width row with slow devices). With typical devices code 63 runs the ring under 250 MHz at -20, 27 and 85 C; 27 C is not in this table. With fast devices at 1.98 V, 3.6 V and -20 C the search ends at code 0, and the step from code 0 to 1 there is over 1.5%, so the trim step row fails at ff_cold on the drawn core as on the schematic. These are the range misses of the drawn tap load, not handoff faults.
 
 pulsegen_blk, with the schematic shifters and ideal-timed phases, at the same 24 points (`signoff sim benches/blocks.toml pulsegen_blk --corner C --at vdd=1.62,1.98 --at vddh=3.0,3.6 --at temp=-20,85`) leaves a gap at DG-CG1 of 28.4 to 57.8 ps and keeps every CG gated after en_h falls. Its widths read 10 to 73 ps short of T/12, because the schematic lacks the drawn mid node (doc/failures.md, shifter balance).
 
 ## Still open
 
-- ff_cold misses the trim step row (1.77% at code 0).
+- ff_cold misses the trim step row, on the drawn core as on the schematic: the search ends at code 0, where the step to code 1 is over 1.5% (1.77% on the schematic).
+- With typical or slow devices at VDD 1.62 V the drawn core misses the frequency and code-63 range rows: code 63 runs the ring under 250 MHz, and the search ends there below 243.75 MHz.
 - pgate_blk's own 1 ns margin on en_h is missed at the slow corners and crossings (above), with the drain-gate window held.
 

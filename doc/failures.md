@@ -621,3 +621,9 @@ Wider loads fix the lag but fight Minp and Minn on every fast edge, and that cro
 The first drawing of the pair put Massist beside outn and ran latch_p to it on 6.5 um of metal 2. It added 1.6 fF to latch_p and the six shifters took 3.028 mW at tt. Massist now sits against the latch_p line, which reaches its gate on a 1 um stub. Against the first sizing, the extracted cell carries 0.7 fF more on latch_p, 1.5 fF on latch_n, 0.9 fF on outn and 1.5 fF on the assist node, and the six shifters take 2.985 mW at tt. In lvlshift_blk (schematic) the delay from the input to P's fall drops from 518.7 to 414.5 ps at tt, while P's rise moves from 250.4 to 256.2 ps.
 
 On the macro with the drawn pair (pulses and wake benches, extracted phasegen, `signoff sim` outside CI on the design of 797eac7), DG-CG1 is 0 ps at both tt points, 5.3 ps at ss with VDD 1.98 V and 0 ps at ff with VDD 1.98 V, and the wake there takes 31.56, 29.52, 30.19 and 29.17 ns. CI's run on a clean clone of 797eac7 holds these points as rows and gives the same figures. At the four corners the worst overlap is 9.4 ps (ss_cold), the tt widths are 334.6 to 341.1 ps and the ff_hot widths 340.0 to 346.9 ps. Active power at tt rose from 9.748 to 9.937 mW, 1.740 mW from VDD and 8.197 mW from VDDH, which leaves 0.06 mW under the specification's 10 mW. Every crossing of the supply and temperature ends is in doc/crossings.md.
+
+## Frequency at typical devices and VDD 1.62 V, and the step at ff_cold, on the drawn core
+
+The pulses bench on the drawn core at all 24 crossings of the supply and temperature ends (extracted phasegen, design of 797eac7, `signoff sim` outside CI, doc/crossings.md) was run for the drain-gate handoff, and it also showed two range misses off the four corners. With typical devices at VDD 1.62 V, at VDDH 3.0 and 3.6 V alike, code 63 runs the ring under 250 MHz at -20, 27 and 85 C, and the search ends at code 63 with 238.9 MHz at -20 C and 231.7 MHz at 85 C, below 243.75 MHz. The frequency and code-63 range rows therefore fail there as at ss_cold and ss_hot. With fast devices at VDD 1.98 V, VDDH 3.6 V and -20 C (passives low) the search ends at code 0 (248.4 MHz), where the step from code 0 to 1 is over 1.5%, so the trim step row fails at ff_cold on the drawn core as it did on the schematic (1.77%).
+
+The cause is the one of the slow corners: each drawn ring node carries about 12 fF of wiring against the 3 fF that the range was sized for, and more current would push f(0) at ff_hot past 244 MHz (range re-centred on the drawn tap load, above). The widths and every handoff hold at these points. No design change is made for them; the freq, trim_range_high and crossings entries of signoff/pending name these points.
