@@ -624,6 +624,6 @@ On the macro with the drawn pair (pulses and wake benches, extracted phasegen, `
 
 ## Frequency at typical devices and VDD 1.62 V, and the step at ff_cold, on the drawn core
 
-The pulses bench on the drawn core at all 24 crossings of the supply and temperature ends (extracted phasegen, design of 797eac7, `signoff sim` outside CI, doc/crossings.md) was run for the drain-gate handoff, and it also showed two range misses off the four corners. With typical devices at VDD 1.62 V, at VDDH 3.0 and 3.6 V alike, code 63 runs the ring under 250 MHz at -20, 27 and 85 C, and the search ends at code 63 with 238.9 MHz at -20 C and 231.7 MHz at 85 C, below 243.75 MHz. The frequency and code-63 range rows therefore fail there as at ss_cold and ss_hot. With fast devices at VDD 1.98 V, VDDH 3.6 V and -20 C (passives low) the search ends at code 0 (248.4 MHz), where the step from code 0 to 1 is over 1.5%, so the trim step row fails at ff_cold on the drawn core as it did on the schematic (1.77%).
+The pulses bench on the drawn core at all 24 crossings of the supply and temperature ends (extracted phasegen, design of 797eac7, `signoff sim` outside CI, doc/crossings.md) was run for the drain-gate handoff, and it also showed two range misses off the four corners. With typical devices at VDD 1.62 V, at VDDH 3.0 and 3.6 V alike, the search ends at code 63 with 238.9 MHz at -20 C and 231.7 MHz at 85 C, below 243.75 MHz. Code 63 also runs the ring under 250 MHz at 27 C there, a temperature that is not one of the 24 points. The frequency and code-63 range rows therefore fail there as at ss_cold and ss_hot. With fast devices at VDD 1.98 V, VDDH 3.6 V and -20 C (passives low) the search ends at code 0 (248.4 MHz), where the step from code 0 to 1 is over 1.5%, so the trim step row fails at ff_cold on the drawn core as it did on the schematic (1.77%).
 
 The cause is the one of the slow corners: each drawn ring node carries about 12 fF of wiring against the 3 fF that the range was sized for, and more current would push f(0) at ff_hot past 244 MHz (range re-centred on the drawn tap load, above). The widths and every handoff hold at these points. No design change is made for them; the freq, trim_range_high and crossings entries of signoff/pending name these points.
