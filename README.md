@@ -64,7 +64,7 @@ The figures below are from CI's run (`.ci/run`, which runs `signoff run` on sign
 | phasegen alone: spread of the twelve tap intervals of the running ring | at most 6 | 10.633 ps | ss_cold | extracted phasegen | missed |
 | phasegen alone: spread of the twelve intervals of the buffered taps, the shifters' inputs | at most 6 | 13.403 ps | ss_hot | extracted phasegen | missed |
 
-The missed rows at the slow corners share one cause: the drawn ring nodes carry about 12 fF of wiring each against the 3 fF that the range was sized for. At ss_cold and ss_hot the search ends at code 63 with 201.5 and 197.5 MHz, so every width is near T/12 of that ring (418 to 428 ps) and no wake reaches in-specification pulses. At tt and ff_hot the frequency, range, step, width, overlap and wake rows are met, with the tt search at code 31, and active power at tt is 9.937 mW, 0.06 mW under its limit. The frequency and code-63 range rows also fail with typical devices at VDD 1.62 V (VDDH 3.0 or 3.6 V) on the drawn core, from the same tap wiring: code 63 runs the ring under 250 MHz at -20, 27 and 85 C, so the search ends at code 63 below 243.75 MHz (238.9 MHz at -20 C and 231.7 MHz at 85 C, pulses bench on the design of 797eac7, `signoff sim` outside CI, doc/crossings.md). The trim step row fails at ff_cold (fast devices, VDD 1.98 V, VDDH 3.6 V, -20 C), where the search ends at code 0 and the step from code 0 to 1 is over 1.5%, on the drawn core as on the schematic. The spread under mismatch is 8.0 to 29.2 ps over the ten samples, most of it from the cross-coupled loads. The rows at VDDH 3.0 V and 85 C hold the drain-gate handoff at the supplies where the shifter's slower edge came latest (doc/failures.md, drain gate behind P5's fall). The redrawn core's tap intervals spread by 6.2 to 10.6 ps at code 0, against 26 to 58 ps on the first drawing. doc/failures.md records the tap-load table, the sigma budget by group, the stage and bias study on the budgeted load and both redrawing passes.
+The missed rows at the slow corners share one cause: the drawn ring nodes carry about 12 fF of wiring each against the 3 fF that the range was sized for. At ss_cold and ss_hot the search ends at code 63 with 201.5 and 197.5 MHz, so every width is near T/12 of that ring (418 to 428 ps) and no wake reaches in-specification pulses. At tt and ff_hot the frequency, range, step, width, overlap and wake rows are met, with the tt search at code 31, and active power at tt is 9.937 mW, 0.06 mW under its limit. The frequency and code-63 range rows also fail with typical devices at VDD 1.62 V (VDDH 3.0 or 3.6 V) on the drawn core, from the same tap wiring: code 63 runs the ring under 250 MHz at -20, 27 and 85 C, so the search ends at code 63 below 243.75 MHz (238.9 MHz at -20 C and 231.7 MHz at 85 C, pulses bench on extracted phasegen, design of 797eac7, `signoff sim` outside CI, doc/crossings.md). The trim step row fails at ff_cold (fast devices, VDD 1.98 V, VDDH 3.6 V, -20 C), where the search ends at code 0 and the step from code 0 to 1 is over 1.5%, on the drawn core as on the schematic. The spread under mismatch is 8.0 to 29.2 ps over the ten samples, most of it from the cross-coupled loads. The rows at VDDH 3.0 V and 85 C hold the drain-gate handoff at the supplies where the shifter's slower edge came latest (doc/failures.md, drain gate behind P5's fall). The redrawn core's tap intervals spread by 6.2 to 10.6 ps at code 0, against 26 to 58 ps on the first drawing. doc/failures.md records the tap-load table, the sigma budget by group, the stage and bias study on the budgeted load and both redrawing passes.
 
 The drawn core itself (signoff/phasegen.toml) passes DRC in both decks and LVS, and its planted fault is caught. All four planted faults of the macro are caught: ring_no_crossover (startup bench), pgate_bleed_off (unpowered bench), top_bit_unit_missing (the model's predicted DAC step reads about 0) and nearer_reversed (the logic bench). The crossings off the four corners are in doc/crossings.md (schematic, before the core was drawn, except the pulses bench, which ran on the drawn core at every crossing of the supply and temperature ends; the ring and tail bias alone also ran at every crossing on the schematic with the budgeted tap wiring, doc/failures.md), and the design failures met so far with their causes in doc/failures.md.
 
