@@ -259,8 +259,11 @@ if {$logic_area eq ""} { fail "the flow run printed no cell area" }
 lappend areas [list sictap_trim $logic_area "standard cells of the routed flow run"]
 
 # ---- POWER AND JITTER ----
-if {![regexp {power by supply: VDD (\S+) mW, VDDH (\S+) mW} [slurp $runs/pulses/tt/command.log] -> power_vdd power_vddh]} {
-    fail "the pulses run at tt printed no power by supply"
+set pulses_log [slurp $runs/pulses/tt/command.log]
+if {![regexp {power by supply: VDD (\S+) mW, VDDH (\S+) mW} $pulses_log -> power_vdd power_vddh]
+    || ![regexp -line {^logic_power_mw = (\S+)} $pulses_log -> power_logic]
+    || ![regexp -line {^macro_power_mw = (\S+)} $pulses_log -> power_macro]} {
+    fail "the pulses run at tt printed no power by supply, of the logic or of the macro"
 }
 
 # Tail-current noise at the code searched at tt, turned into period noise through the
@@ -342,8 +345,15 @@ lappend rows [list total [format %.0f $total] "drawn and estimated"]
 append doc [table {Block "Area (um2)" Source} $rows]
 append doc "\nOnly phasegen is drawn. The other analog blocks are estimated from the footprints of their devices (each finger with its contacts), scaled by the ratio of phasegen's drawn area to its own device footprints ([format %.1f $density]). The logic's figure is the standard-cell area that the stock flow reports after routing.\n\n"
 append doc "## Power\n\n"
-append doc [table {Supply "Active power at tt (mW)"} [list [list VDD $power_vdd] [list VDDH $power_vddh]]]
-append doc "\nActive power is the mean over the judged periods of the pulses bench at tt with all six 100 fF loads (extracted phasegen). The power-down current is in the results table (standby bench at ff_hot).\n\n"
+append doc [table {Part "Active power at tt (mW)" Source} [list \
+    [list "sictap_core, VDD" $power_vdd "extracted phasegen, rest schematic"] \
+    [list "sictap_core, VDDH" $power_vddh "extracted phasegen, rest schematic"] \
+    [list "sictap_trim, VDD" $power_logic "kit-cell netlist of the synthesised logic"] \
+    [list "macro" $power_macro ""]]]
+append doc "\nThe core's power is the mean over the judged periods of the pulses bench at tt with all six 100 fF loads. "
+append doc "The logic's is the mean over two clk_ref periods of its transistor netlist, idle as it is while the gates run, with ring_clk at the searched rate through a copy of the tap inverter and clk_ref at 15.625 MHz. "
+append doc "The 5 fF that stands for the logic on ring_clk in the core's run is also counted in the logic's, so the sum is slightly high. "
+append doc "The power-down current is in the results table (standby bench at ff_hot).\n\n"
 append doc "## Jitter\n\n"
 append doc "The period jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient. "
 append doc "A .noise analysis of the tail bias at code $tt_code and tt, loaded by six replicas of the ring's tail devices (benches/jitter.sp, schematic), gives [format %.2f [expr {1e-3 * $noise_na}]] uA rms on [format %.0f [expr {abs($tail_ua)}]] uA from 100 kHz to 125 MHz. "
