@@ -40,7 +40,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - R6
      - A counter cleared in the ring domain needs ring edges. A stalled ring leaves a stale count and the search ends with done and a wrong code.
      - medium
-     - Free-running Gray counter sampled at both ends of the window. A count below 64 ends the search with error high, done low and retention unchanged.
+     - Gray counter that is never cleared, sampled at both ends of the window. A count below 64 ends the search with error high, done low and retention unchanged.
      - trim bench (the search sees a stopped ring as 0 MHz). Logic bench cases with the model's ring stopped and with clk_ref stopped, and the reset test (row reset_unknowns) with the ring stopped and running.
    * - R7
      - en falling 100 ps into CG3 gives a 100 ps runt, and the clamps race P against Pb. The wake release on p0 can give a runt CG5.
@@ -167,3 +167,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - high
      - None; rows stay missed.
      - pulses bench, 24 crossings.
+   * - F3
+     - Trim logic outside the active-power budget: idle, its ring-rate counter and search registers drew 0.197 mW, and the macro took 10.136 mW at tt.
+     - high
+     - Both clocked groups gated outside a search.
+     - active_power_macro at tt.

@@ -34,6 +34,9 @@ set_timing_derate -late 1.05
 set_max_delay 2.5 -from [get_clocks ring_clk] -to [get_clocks clk_ref] -ignore_clock_latency
 set_false_path -hold -from [get_clocks ring_clk] -to [get_clocks clk_ref]
 
+# The count request, the only path the other way, is synchronised by two ring_clk flops.
+set_false_path -from [get_clocks clk_ref] -to [get_clocks ring_clk]
+
 # INPUTS AND OUTPUTS
 # rst_n and en are asynchronous. en is synchronised inside and rst_n is released
 # while the ring is held stopped, so neither is timed.

@@ -33,19 +33,49 @@ module sictap_trim (
         .X(clk), .A(clk_ref), .SLEEP(~en)
     );
 
-    // ---- RING DOMAIN: DIVIDE BY 16, GRAY COUNT ----
-    logic [3:0]           prescale;
-    logic [GRAY_BITS-1:0] ring_bin;
-    logic [GRAY_BITS-1:0] ring_gray;
+    // ---- RING COUNTER CLOCK GATE ----
+    // Outside a search the counter's clock is stopped, because at the ring's rate it
+    // would draw about 0.2 mW while the gates run. The request from the clk_ref domain
+    // passes two flops before the gate's latch, so the latch never samples it mid-edge.
+    logic count_request;
+    logic count_meta, count_enable;
+    logic count_clk;
 
     always_ff @(posedge ring_clk or negedge rst_n) begin
         if (!rst_n) begin
-            prescale  <= '0;
-            ring_bin  <= '0;
-            ring_gray <= '0;
+            count_meta   <= 1'b0;
+            count_enable <= 1'b0;
         end else begin
-            prescale <= prescale + 4'd1;
-            if (prescale == 4'd15) begin
+            count_meta   <= count_request;
+            count_enable <= count_meta;
+        end
+    end
+
+    sky130_fd_sc_hd__dlclkp_1 count_gate (
+`ifdef USE_POWER_PINS
+        .VPWR(1'b1), .VGND(1'b0), .VPB(1'b1), .VNB(1'b0),
+`endif
+        .GCLK(count_clk), .GATE(count_enable), .CLK(ring_clk)
+    );
+
+    // ---- RING DOMAIN: DIVIDE BY 16, GRAY COUNT ----
+    // The terminal count is registered a cycle early, so the count registers' load
+    // enable comes straight from a flop at 400 MHz.
+    logic [3:0]           prescale;
+    logic                 prescale_last;
+    logic [GRAY_BITS-1:0] ring_bin;
+    logic [GRAY_BITS-1:0] ring_gray;
+
+    always_ff @(posedge count_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            prescale      <= '0;
+            prescale_last <= 1'b0;
+            ring_bin      <= '0;
+            ring_gray     <= '0;
+        end else begin
+            prescale      <= prescale + 4'd1;
+            prescale_last <= (prescale == 4'd14);
+            if (prescale_last) begin
                 ring_bin  <= ring_bin + 1'b1;
                 ring_gray <= (ring_bin + 1'b1) ^ ((ring_bin + 1'b1) >> 1);
             end
@@ -68,20 +98,28 @@ module sictap_trim (
     end
 
     // ---- SYNCHRONISERS ----
-    logic [GRAY_BITS-1:0] gray_meta, gray_sync;
     logic                 start_meta, start_sync;
+    logic [GRAY_BITS-1:0] gray_meta, gray_sync;
+    logic                 search_clk;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gray_meta  <= '0;
-            gray_sync  <= '0;
             start_meta <= 1'b0;
             start_sync <= 1'b0;
         end else begin
-            gray_meta  <= ring_gray;
-            gray_sync  <= gray_meta;
             start_meta <= start;
             start_sync <= start_meta;
+        end
+    end
+
+    // The count is read only in a window, which begins eight cycles into a search.
+    always_ff @(posedge search_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+        end else begin
+            gray_meta <= ring_gray;
+            gray_sync <= gray_meta;
         end
     end
 
@@ -164,7 +202,19 @@ module sictap_trim (
         end
     end
 
-    always_ff @(posedge clk or negedge run) begin
+    // ---- SEARCH CLOCK GATE ----
+    // Idle, the search registers would only reload their own values, so their clock
+    // runs during a search and on the edge that starts one.
+    wire search_enable = (state != IDLE) || (start_sync && armed);
+
+    sky130_fd_sc_hd__dlclkp_1 search_gate (
+`ifdef USE_POWER_PINS
+        .VPWR(1'b1), .VGND(1'b0), .VPB(1'b1), .VNB(1'b0),
+`endif
+        .GCLK(search_clk), .GATE(search_enable), .CLK(clk)
+    );
+
+    always_ff @(posedge search_clk or negedge run) begin
         if (!run) begin
             state         <= IDLE;
             timer         <= '0;
@@ -237,5 +287,10 @@ module sictap_trim (
     // ---- OUTPUTS ----
     assign busy = (state != IDLE);
     assign code = busy ? trial : retained;
+
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) count_request <= 1'b0;
+        else      count_request <= busy;
+    end
 
 endmodule

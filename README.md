@@ -103,7 +103,8 @@ The project needs the `signoff` command installed on the machine; it is the proj
 - The ring frequency is set by the tail current of the six stages, which also starves the PMOS loads through ptail. tailbias adds 1 to 32 repeated unit cells under the code to a fixed base of 72 units, so f(code) is close to fb (1 + code / 72). Each stage tail runs at 5.3 times the ntail diode's current, which puts the tt search near mid-code on the drawn tap load.
 - Every ring node drives one tap buffer and nothing else outside its stages. Each buffer drives its shifter and one tap inverter of one size, so all twelve buffered taps see one load, and the inverters on n0 and n1 give ring_clk and tap1 in phase with p0 and p1.
 - The base current comes from a VGS/R reference on res_high_po. Its sense device is short (W=0.42 L=0.5), so its VGS tracks the ring's speed over process. The resistor's corner is the largest term of fb's spread (1.42 : 1 against 1.03 for process, 1.00 for supply and 1.02 for temperature).
-- The trim search counts ring_clk divided by 16 on a free-running Gray counter and samples it at both ends of a 256-cycle window, so 250 MHz gives 256 and a stopped ring 0. It keeps the nearer of the last kept and the last rejected trial, and tries code 0 when nothing was kept.
+- The trim search counts ring_clk divided by 16 on a Gray counter that is never cleared and samples it at both ends of a 256-cycle window, so 250 MHz gives 256 and a stopped ring 0. It keeps the nearer of the last kept and the last rejected trial, and tries code 0 when nothing was kept.
+- Outside a search the logic's clocks are gated by two kit clock gates (sky130_fd_sc_hd__dlclkp_1). The counter's gate opens only during a search, on a request that passes two ring_clk flops, and the search registers' gate opens during a search and on the edge that starts one. While the gates run, only the retention, the flags, the input synchronisers and the two ring_clk flops are clocked.
 - busy lowers only en_h, so the ring keeps running while the search counts it. The pulses and wake benches simulate every visited code with busy high.
 - en_h changes only on a falling edge of p1 (7T/12), so with pgate's delay it reaches the combiners inside the drain-gate window and power-down entry and release never cut a pulse.
 - Without VDD, an always-on bleed in pgate's enable shifter pulls en_h low, so the collection gates stay low and the drain gate high while VDD is absent, ramping under reset or lost while running.

@@ -627,3 +627,11 @@ On the macro with the drawn pair (pulses and wake benches, extracted phasegen, `
 The pulses bench on the drawn core at all 24 crossings of the supply and temperature ends (extracted phasegen, design of 797eac7, `signoff sim` outside CI, doc/crossings.md) was run for the drain-gate handoff, and it also showed two range misses off the four corners. With typical devices at VDD 1.62 V, at VDDH 3.0 and 3.6 V alike, the search ends at code 63 with 238.9 MHz at -20 C and 231.7 MHz at 85 C, below 243.75 MHz. Code 63 also runs the ring under 250 MHz at 27 C there, a temperature that is not one of the 24 points. The frequency and code-63 range rows therefore fail there as at ss_cold and ss_hot. With fast devices at VDD 1.98 V, VDDH 3.6 V and -20 C (passives low) the search ends at code 0 (248.4 MHz), where the step from code 0 to 1 is over 1.5%, so the trim step row fails at ff_cold on the drawn core as it did on the schematic (1.77%).
 
 The cause is the one of the slow corners: each drawn ring node carries about 12 fF of wiring against the 3 fF that the range was sized for, and more current would push f(0) at ff_hot past 244 MHz (range re-centred on the drawn tap load, above). The widths and every handoff hold at these points. No design change is made for them; the freq, trim_range_high and crossings entries of signoff/pending name these points.
+
+## Trim logic outside the active-power budget
+
+The active-power row counts sictap_core alone, with 5 fF on ring_clk standing for the logic, so the logic's own power was never in the budget. Its divide-by-16 prescaler and Gray counter ran on ring_clk whenever rst_n was high, and its search registers and count synchronisers were clocked by clk_ref whenever en was high, although outside a search they only reloaded their own values. The kit-cell netlist of the logic, idle with ring_clk at the searched rate, drew 0.199 mW at tt, and the macro took 10.136 mW against the specification's 10 mW (pulses bench with the logic's run, logic of 1aded14, `signoff sim` outside CI). The drain-gate repair's assist pair had taken 0.19 mW of the 0.25 mW that the core had left.
+
+The counter's clock now passes a kit clock gate that opens only during a search. The request is a flop in the clk_ref domain and passes two ring_clk flops before the gate's latch. A second gate stops the search registers and the count synchronisers while the search is idle, and opens on the edge that starts a search. The logic then draws 0.024 mW and the macro 9.912 mW (same bench, `signoff sim` outside CI). The core takes 9.888 mW there, because the tt search now ends at code 30 (249.2 MHz) instead of 31. The counter now starts with the search, so a window's count can fall one step apart from before, and codes 30 and 31 lie within that step of 250 MHz. phasegen is not touched, so its layout and extraction stay as they were.
+
+The first cut failed the flow's setup check at the slow corner by 0.018 ns. The path was the prescaler's terminal count into the count registers' load enable at 400 MHz, which the gate's insertion delay had lengthened. The terminal count is now registered one cycle early, and the flow bench gives 0.231 ns of setup slack and 0.096 ns of hold slack (`signoff sim` outside CI).
