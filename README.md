@@ -15,7 +15,7 @@ Sictap is a pixel-local gate-driver hard macro for a stacked burst-mode image se
 
 ## Results
 
-The figures below are from CI's run (`.ci/run`, which runs `signoff run` on signoff/phasegen.toml and signoff/sictap.toml and then `make datasheet`) on a clean clone of commit 797eac7 with an empty HOME (8 cores). The datasheet, doc/datasheet.md, was written by that run and gives the same table with the plots, the model's curves and drift, area, power and a jitter estimate. "extracted phasegen, rest schematic" means that phasegen (the ring and its six shifters) is the extracted layout and the tail bias, pgate, the combiners and the drivers are schematic; signoff's own table says "on the schematic" for these rows, because part of each circuit is schematic. Both runs end SIGNOFF OPEN, and every row that is missed stands in signoff/pending with its reason. The stretch rows are printed and gate nothing.
+The figures below are from CI's run (`.ci/run`, which runs `signoff run` on signoff/phasegen.toml and signoff/sictap.toml and then `make datasheet`) on a clean clone of commit a379221 with an empty HOME (8 cores). The datasheet, doc/datasheet.md, was written by that run and gives the same table with the plots, the model's curves and drift, area, power and a jitter estimate. "extracted phasegen, rest schematic" means that phasegen (the ring and its six shifters) is the extracted layout and the tail bias, pgate, the combiners and the drivers are schematic; signoff's own table says "on the schematic" for these rows, because part of each circuit is schematic. Both runs end SIGNOFF OPEN, and every row that is missed stands in signoff/pending with its reason. The stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -31,21 +31,22 @@ The figures below are from CI's run (`.ci/run`, which runs `signoff run` on sign
 | Spread of width across the five collection gates | at most 25 | 8.4 ps | ss_cold | extracted phasegen, rest schematic | met |
 | Spread of width across the five collection gates, fixed-seed mismatch | at most 25 | 29.2 ps | tt sample 7 | extracted phasegen, rest schematic | missed |
 | Time both gates of an adjacent pair (drain included) are above 50% of the gate swing | at most 30 | 9.4 ps | ss_cold | extracted phasegen, rest schematic | met |
-| Active power from both supplies with all six loads | at most 10 | 9.937 mW | tt | extracted phasegen, rest schematic | met |
+| Active power from both supplies with all six loads | at most 10 | 9.888 mW | tt | extracted phasegen, rest schematic | met |
 | Enable to the first of the in-specification pulses, code from retention | at most 40 | 999 ns | ss_cold | extracted phasegen, rest schematic | missed |
-| Power-down current from both supplies, retention kept | at most 2 | 0.65697 uA | ff_hot | extracted phasegen, rest schematic | met |
+| Power-down current from both supplies, retention kept | at most 2 | 0.6579 uA | ff_hot | extracted phasegen, rest schematic | met |
 | Enable to oscillation, ring forced into its latched state | at most 40 | 30.362 ns | ss_cold | schematic | met |
 | Enable to the self-biased reference within 2% of its final current | at most 40 | 27.579 ns | ss_hot | schematic | met |
 | Phase margin of the self-biased reference's loop | at least 45 | 75.108 deg | ss_cold | schematic | met |
-| Real-number model against the transistors on the trimmed frequency | at most 1 | 0.0203 % | tt | model against extracted phasegen | met |
+| Real-number model against the transistors on the trimmed frequency | at most 1 | 0.0176 % | tt | model against extracted phasegen | met |
 | Self-checking trim bench around the model: failed checks | at most 0 | 0 | tt | RTL and model, Icarus | met |
 | Self-checking trim bench around the model: cases run | at least 2 | 21 | tt | RTL and model, Icarus | met |
 | Output bits unknown after reset, Icarus | at most 0 | 0 | tt | RTL and model, Icarus | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.0546 ns | tt | stock OpenROAD flow, sky130hd | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0764 ns | tt | stock OpenROAD flow, sky130hd | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.231 ns | tt | stock OpenROAD flow, sky130hd | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0958 ns | tt | stock OpenROAD flow, sky130hd | met |
 | Violations left by the detailed router | at most 0 | 0 | tt | stock OpenROAD flow, sky130hd | met |
 | Ring frequency in the 400 MHz range, searched code | at least 390, at most 410 | 215.24 MHz | ss_cold | extracted phasegen, rest schematic | missed (stretch) |
 | Collection-gate pulse width in the 400 MHz range | at least 168, at most 248 | 398.4 ps | ss_cold | extracted phasegen, rest schematic | missed (stretch) |
+| Active power with all six loads, the trim logic included: the core's from both supplies and the logic's kit-cell netlist, idle with ring_clk at the searched rate and clk_ref running | at most 10 | 9.912 mW | tt | extracted phasegen, rest schematic | met |
 | Gate pulses cut short around power-down entry and release: a CG under 293 ps, DG low under 5 x 293 ps or high under 7 x 293 ps | at most 0 | 0 | tt | extracted phasegen, rest schematic | met |
 | Power-down intervals in which a collection gate left low or the drain gate left high, judged from en_h's fall | at most 0 | 0 | tt | extracted phasegen, rest schematic | met |
 | en_h after rst_n with en low and pgate's storage set to running | at most 0.3 | 1.3588e-08 V | ff_hot | schematic | met |
@@ -61,10 +62,10 @@ The figures below are from CI's run (`.ci/run`, which runs `signoff run` on sign
 | Collection-gate pulse width at VDD 1.98 V, VDDH 3.0 V and 85 C, slow and fast devices with their corners' passives | at least 293, at most 373 | 317.9 ps | ss_hot temp=85 vdd=1.98 vddh=3.0 | extracted phasegen, rest schematic | met |
 | Enable to in-specification pulses at VDDH 3.0 V and 85 C, typical devices, VDD 1.8 and 1.98 V | at most 40 | 31.56 ns | tt temp=85 vdd=1.8 vddh=3.0 | extracted phasegen, rest schematic | met |
 | Enable to in-specification pulses at VDD 1.98 V, VDDH 3.0 V and 85 C, slow and fast devices with their corners' passives | at most 40 | 30.19 ns | ss_hot temp=85 vdd=1.98 vddh=3.0 | extracted phasegen, rest schematic | met |
-| phasegen alone: spread of the twelve tap intervals of the running ring | at most 6 | 10.633 ps | ss_cold | extracted phasegen | missed |
+| phasegen alone: spread of the twelve tap intervals of the running ring | at most 6 | 10.637 ps | ss_cold | extracted phasegen | missed |
 | phasegen alone: spread of the twelve intervals of the buffered taps, the shifters' inputs | at most 6 | 13.403 ps | ss_hot | extracted phasegen | missed |
 
-The missed rows at the slow corners share one cause: the drawn ring nodes carry about 12 fF of wiring each against the 3 fF that the range was sized for. At ss_cold and ss_hot the search ends at code 63 with 201.5 and 197.5 MHz, so every width is near T/12 of that ring (418 to 428 ps) and no wake reaches in-specification pulses. At tt and ff_hot the frequency, range, step, width, overlap and wake rows are met, with the tt search at code 31, and active power at tt is 9.937 mW, 0.06 mW under its limit. The frequency and code-63 range rows also fail with typical devices at VDD 1.62 V (VDDH 3.0 or 3.6 V) on the drawn core, from the same tap wiring: code 63 runs the ring under 250 MHz at -20, 27 and 85 C, so the search ends at code 63 below 243.75 MHz (238.9 MHz at -20 C and 231.7 MHz at 85 C, pulses bench on extracted phasegen, design of 797eac7, `signoff sim` outside CI, doc/crossings.md). The trim step row fails at ff_cold (fast devices, VDD 1.98 V, VDDH 3.6 V, -20 C), where the search ends at code 0 and the step from code 0 to 1 is over 1.5%, on the drawn core as on the schematic. The spread under mismatch is 8.0 to 29.2 ps over the ten samples, most of it from the cross-coupled loads. The rows at VDDH 3.0 V and 85 C hold the drain-gate handoff at the supplies where the shifter's slower edge came latest (doc/failures.md, drain gate behind P5's fall). The redrawn core's tap intervals spread by 6.2 to 10.6 ps at code 0, against 26 to 58 ps on the first drawing. doc/failures.md records the tap-load table, the sigma budget by group, the stage and bias study on the budgeted load and both redrawing passes.
+The missed rows at the slow corners share one cause: the drawn ring nodes carry about 12 fF of wiring each against the 3 fF that the range was sized for. At ss_cold and ss_hot the search ends at code 63 with 201.5 and 197.5 MHz, so every width is near T/12 of that ring (418 to 428 ps) and no wake reaches in-specification pulses. At tt and ff_hot the frequency, range, step, width, overlap and wake rows are met, with the tt search at code 30. Active power at tt is 9.912 mW with the trim logic counted (9.888 mW from the core and 0.024 mW from the logic, whose clocks are gated outside a search), 0.09 mW under its limit. The frequency and code-63 range rows also fail with typical devices at VDD 1.62 V (VDDH 3.0 or 3.6 V) on the drawn core, from the same tap wiring: code 63 runs the ring under 250 MHz at -20, 27 and 85 C, so the search ends at code 63 below 243.75 MHz (238.9 MHz at -20 C and 231.7 MHz at 85 C, pulses bench on extracted phasegen, design of 797eac7, `signoff sim` outside CI, doc/crossings.md). The trim step row fails at ff_cold (fast devices, VDD 1.98 V, VDDH 3.6 V, -20 C), where the search ends at code 0 and the step from code 0 to 1 is over 1.5%, on the drawn core as on the schematic. The spread under mismatch is 8.0 to 29.2 ps over the ten samples, most of it from the cross-coupled loads. The rows at VDDH 3.0 V and 85 C hold the drain-gate handoff at the supplies where the shifter's slower edge came latest (doc/failures.md, drain gate behind P5's fall). The redrawn core's tap intervals spread by 6.2 to 10.6 ps at code 0, against 26 to 58 ps on the first drawing. doc/failures.md records the tap-load table, the sigma budget by group, the stage and bias study on the budgeted load and both redrawing passes.
 
 The drawn core itself (signoff/phasegen.toml) passes DRC in both decks and LVS, and its planted fault is caught. All four planted faults of the macro are caught: ring_no_crossover (startup bench), pgate_bleed_off (unpowered bench), top_bit_unit_missing (the model's predicted DAC step reads about 0) and nearer_reversed (the logic bench). The crossings off the four corners are in doc/crossings.md (schematic, before the core was drawn, except the pulses bench, which ran on the drawn core at every crossing of the supply and temperature ends; the ring and tail bias alone also ran at every crossing on the schematic with the budgeted tap wiring, doc/failures.md), and the design failures met so far with their causes in doc/failures.md.
 

@@ -632,6 +632,6 @@ The cause is the one of the slow corners: each drawn ring node carries about 12 
 
 The active-power row counts sictap_core alone, with 5 fF on ring_clk standing for the logic, so the logic's own power was never in the budget. Its divide-by-16 prescaler and Gray counter ran on ring_clk whenever rst_n was high, and its search registers and count synchronisers were clocked by clk_ref whenever en was high, although outside a search they only reloaded their own values. The kit-cell netlist of the logic, idle with ring_clk at the searched rate, drew 0.199 mW at tt, and the macro took 10.136 mW against the specification's 10 mW (pulses bench with the logic's run, logic of 1aded14, `signoff sim` outside CI). The drain-gate repair's assist pair had taken 0.19 mW of the 0.25 mW that the core had left.
 
-The counter's clock now passes a kit clock gate that opens only during a search. The request is a flop in the clk_ref domain and passes two ring_clk flops before the gate's latch. A second gate stops the search registers and the count synchronisers while the search is idle, and opens on the edge that starts a search. The logic then draws 0.024 mW and the macro 9.912 mW (same bench, `signoff sim` outside CI). The core takes 9.888 mW there, because the tt search now ends at code 30 (249.2 MHz) instead of 31. The counter now starts with the search, so a window's count can fall one step apart from before, and codes 30 and 31 lie within that step of 250 MHz. phasegen is not touched, so its layout and extraction stay as they were.
+The counter's clock now passes a kit clock gate that opens only during a search. The request is a flop in the clk_ref domain and passes two ring_clk flops before the gate's latch. A second gate stops the search registers and the count synchronisers while the search is idle, and opens on the edge that starts a search. The logic then draws 0.024 mW and the macro 9.912 mW (same bench, `signoff sim` outside CI). The core takes 9.888 mW there, because the tt search now ends at code 30 (249.2 MHz) instead of 31. The counter now starts with the search, so a window's count can fall one step apart from before, and codes 30 and 31 lie within that step of 250 MHz. phasegen is not touched, so its layout and extraction stay as they were. CI's run on a clean clone of a379221 gave the same power figures, and every row that held before still holds.
 
 The first cut failed the flow's setup check at the slow corner by 0.018 ns. The path was the prescaler's terminal count into the count registers' load enable at 400 MHz, which the gate's insertion delay had lengthened. The terminal count is now registered one cycle early, and the flow bench gives 0.231 ns of setup slack and 0.096 ns of hold slack (`signoff sim` outside CI).
